@@ -1,0 +1,445 @@
+`timescale 1ns/1ps
+
+module cal_ctrl_tb;
+
+  localparam real PERIOD     = 500.0;
+  localparam int  READY_EDGE = 31;
+  localparam int  EDGE_LIMIT = 40;
+  localparam real IREF       = 50e-6;
+  localparam real HP_STEP    = 0.035;
+  localparam real LP_STEP    = 0.052;
+
+  logic       clk = 1'b0;
+  logic       en;
+  logic       mode = 1'b0;
+  logic       cmp = 1'b0;
+  logic       ready, err, hp_on, hp_off, lp_on, lp_off;
+  logic       hold_hp, hold_lp, sense_on, strobe;
+  logic       half_hp, half_lp;
+  logic [5:0] code_hp, code_lp;
+
+  wire [23:0] outputs = {ready, err, hp_on, hp_off, lp_on, lp_off, hold_hp, hold_lp,
+                         sense_on, strobe, half_hp, code_hp, half_lp, code_lp};
+  localparam logic [23:0] SAFE = 24'h170000;
+
+  cal_ctrl dut (.*);
+
+  int    failures = 0;
+  int    passed = 0;
+  int    failed = 0;
+  int    case_start;
+  string case_name;
+
+  // clock, held at its level while stopped
+  logic clock_run = 1'b1;
+  always #(PERIOD / 2.0) if (clock_run) clk = !clk;
+
+  // analog loop model
+  real iref = IREF;
+  real centre_hp = 32.5, step_hp = HP_STEP;
+  real centre_lp = 32.5, step_lp = LP_STEP;
+
+  function automatic real replica_current(input int code, input int half, input real centre, input real step);
+    return IREF * $exp(($itor(code) + 0.5 * half - centre) * step);
+  endfunction
+
+  function automatic int ideal_code(input real centre, input real step);
+    int below = 0;
+    for (int code = 0; code < 64; code++)
+      if (replica_current(code, 0, centre, step) < iref)
+        below++;
+    return (below > 0) ? below - 1 : 0;
+  endfunction
+
+  // the latch decides on the rising strobe and is reset while strobe is low
+  always @(posedge strobe) begin
+    real current;
+    check(sense_on === 1'b1 && (hold_hp ^ hold_lp) === 1'b1, "strobe with exactly one replica enabled");
+    if (hold_hp === 1'b0)
+      current = replica_current(code_hp, half_hp, centre_hp, step_hp);
+    else if (hold_lp === 1'b0)
+      current = replica_current(code_lp, half_lp, centre_lp, step_lp);
+    else
+      current = 0.0;
+    cmp <= #20 (current < iref);
+  end
+
+  always @(negedge strobe) cmp <= #5 1'b0;
+
+  // bookkeeping
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      if (failures <= 50)
+        $display("  check failed at %0.3f us in '%s': %s", $realtime / 1000.0, case_name, what);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name  = name;
+    case_start = failures;
+  endtask
+
+  task automatic end_case();
+    if (failures == case_start) begin
+      passed++;
+      $display("pass  %s", case_name);
+    end else begin
+      failed++;
+      $display("FAIL  %s (%0d checks)", case_name, failures - case_start);
+    end
+  endtask
+
+  // counters from the latest rising EN
+  int      edges, ready_edge;
+  int      hp_cycles, lp_cycles, hp_strobes, lp_strobes;
+  realtime hp_on_time, lp_on_time, code_time;
+
+  always @(posedge en) begin
+    edges      = 0;
+    ready_edge = -1;
+    hp_cycles  = 0;
+    lp_cycles  = 0;
+    hp_strobes = 0;
+    lp_strobes = 0;
+  end
+
+  always @(posedge clk) begin
+    if (en === 1'b1) begin
+      edges++;
+      if (ready !== 1'b1) begin
+        if (hp_on === 1'b1) hp_cycles++;
+        if (lp_on === 1'b1) lp_cycles++;
+      end
+    end
+  end
+
+  realtime ready_time;
+  bit      en_settled = 1'b0;
+
+  always @(posedge en) en_settled = 1'b0;
+  always @(negedge en) #1 en_settled = (en === 1'b0);
+
+  always @(posedge ready) begin
+    ready_edge = edges;
+    ready_time = $realtime;
+  end
+  always @(posedge hp_on) hp_on_time = $realtime;
+  always @(posedge lp_on) lp_on_time = $realtime;
+
+  always @(code_hp or code_lp) begin
+    code_time = $realtime;
+    #1 check(strobe === 1'b0, "code unchanged while strobe is high");
+  end
+
+  // each bit settles for a cycle, the MSB for three
+  always @(posedge strobe) begin
+    if (hp_on === 1'b1) begin
+      hp_strobes++;
+      if (hp_strobes == 1)
+        check($realtime - hp_on_time > 3.0 * PERIOD - 1.0, "HP settles three cycles before the MSB strobe");
+    end
+    if (lp_on === 1'b1) begin
+      lp_strobes++;
+      if (lp_strobes == 1)
+        check($realtime - lp_on_time > 3.0 * PERIOD - 1.0, "LP settles three cycles before the MSB strobe");
+    end
+    check($realtime - code_time > PERIOD - 1.0, "code settles a cycle before the strobe");
+  end
+
+  // sequence start after the synchroniser
+  always @(posedge clk) begin
+    #1;
+    if (en === 1'b1 && edges == 2)
+      check(outputs === SAFE, "outputs still at reset during synchronisation");
+    if (en === 1'b1 && edges == 3)
+      check(hp_on === 1'b1 && hold_hp === 1'b0 && sense_on === 1'b1 && code_hp === 6'b100000
+            && lp_on === 1'b0, "HP phase starts at edge 3 with the MSB trial");
+  end
+
+  // invariants, checked at every output change
+  task automatic check_invariants();
+    check(!$isunknown(outputs), "no unknown output");
+    check(!(hp_on === 1'b1 && lp_on === 1'b1), "never both cells on");
+    check(hp_off === !hp_on && lp_off === !lp_on, "off outputs complement the on outputs");
+    check(hp_on === 1'b1 || (code_hp === 6'd0 && half_hp === 1'b0), "HP code reads 0 while HP is off");
+    check(lp_on === 1'b1 || (code_lp === 6'd0 && half_lp === 1'b0), "LP code reads 0 while LP is off");
+    check(strobe === 1'b0 || sense_on === 1'b1, "strobe only with the sense block on");
+    if (ready === 1'b1)
+      check(hold_hp === 1'b1 && hold_lp === 1'b1 && sense_on === 1'b0 && strobe === 1'b0,
+            "replicas held and sense off after ready");
+    else
+      check(hold_hp === !hp_on && hold_lp === !lp_on && half_hp === 1'b0 && half_lp === 1'b0,
+            "only the cell under calibration on before ready");
+    if (err === 1'b1)
+      check(ready === 1'b1 && hp_on === 1'b0 && lp_on === 1'b0, "both cells off with err");
+    if (en === 1'b0 && en_settled)
+      check(outputs === SAFE, "safe state while EN is low");
+  endtask
+
+  always @(outputs or en) #1 check_invariants();
+
+  // stimulus helpers
+  task automatic set_loop(input real hp_centre, input real lp_centre);
+    centre_hp = hp_centre;
+    centre_lp = lp_centre;
+    step_hp   = HP_STEP;
+    step_lp   = LP_STEP;
+  endtask
+
+  task automatic start(input logic mode_value);
+    en = 1'b0;
+    repeat (3) @(posedge clk);
+    mode = mode_value;
+    #100 en = 1'b1;
+    #1;
+  endtask
+
+  task automatic wait_edges(input int count);
+    while (edges < count) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic wait_ready();
+    repeat (EDGE_LIMIT + 10) begin
+      if (ready === 1'b1) break;
+      @(posedge clk);
+      #1;
+    end
+  endtask
+
+  task automatic check_result(input int hp_code, input int lp_code, input logic mode_value, input bit pinned);
+    check(ready === 1'b1, "ready high");
+    check(ready_edge == READY_EDGE, $sformatf("ready at edge %0d, expected %0d", ready_edge, READY_EDGE));
+    check(ready_edge < EDGE_LIMIT, "ready within 40 cycles (20 us)");
+    check(err === pinned, $sformatf("err = %b, expected %b", err, pinned));
+    check(dut.result_hp == hp_code, $sformatf("HP code %0d, expected %0d", dut.result_hp, hp_code));
+    check(dut.result_lp == lp_code, $sformatf("LP code %0d, expected %0d", dut.result_lp, lp_code));
+    check(hp_cycles == 14 && lp_cycles == 14,
+          $sformatf("each cell on for its own 14 cycles (HP %0d, LP %0d)", hp_cycles, lp_cycles));
+    check(hp_strobes == 6 && lp_strobes == 6,
+          $sformatf("six strobes per cell (HP %0d, LP %0d)", hp_strobes, lp_strobes));
+    if (pinned)
+      check(hp_on === 1'b0 && lp_on === 1'b0, "both cells off with a pinned code");
+    else if (mode_value)
+      check(hp_on === 1'b1 && lp_on === 1'b0 && code_hp == hp_code && half_hp === 1'b1,
+            "HP on with its code and half at ready");
+    else
+      check(lp_on === 1'b1 && hp_on === 1'b0 && code_lp == lp_code && half_lp === 1'b1,
+            "LP on with its code and half at ready");
+  endtask
+
+  task automatic check_centred(input int code, input real centre);
+    check($itor(code) + 0.5 - centre <= 0.5 && centre - $itor(code) - 0.5 <= 0.5,
+          $sformatf("code %0d with half within half an LSB of %0.2f", code, centre));
+  endtask
+
+  task automatic calibration_case(input string name, input real hp_centre, input real lp_centre,
+                                  input logic mode_value);
+    int hp_code, lp_code;
+    begin_case(name);
+    set_loop(hp_centre, lp_centre);
+    hp_code = ideal_code(centre_hp, step_hp);
+    lp_code = ideal_code(centre_lp, step_lp);
+    start(mode_value);
+    wait_ready();
+    $display("  codes %0d (HP) and %0d (LP), ready at edge %0d", dut.result_hp, dut.result_lp, ready_edge);
+    check_result(hp_code, lp_code, mode_value, 1'b0);
+    check_centred(hp_code, hp_centre);
+    check_centred(lp_code, lp_centre);
+    end_case();
+  endtask
+
+  task automatic switch_mode(input logic mode_value, input int code);
+    int off_cycles = 0;
+    int on_edge = 0;
+    #130 mode = mode_value;
+    for (int i = 1; i <= 8; i++) begin
+      @(posedge clk);
+      #1;
+      if (hp_on === 1'b0 && lp_on === 1'b0)
+        off_cycles++;
+      if ((mode_value ? hp_on : lp_on) === 1'b1) begin
+        on_edge = i;
+        break;
+      end
+    end
+    check(off_cycles == 1, $sformatf("one cycle with both cells off, saw %0d", off_cycles));
+    check(on_edge >= 2 && on_edge <= 4, $sformatf("new cell on at edge %0d after the change", on_edge));
+    if (mode_value)
+      check(code_hp == code && half_hp === 1'b1, "HP returns with its code and half");
+    else
+      check(code_lp == code && half_lp === 1'b1, "LP returns with its code and half");
+  endtask
+
+  task automatic hold_clock(input real duration, input logic [23:0] expected);
+    repeat (int'(duration / 1000.0)) begin
+      #1000;
+      check(outputs === expected, "outputs frozen while the clock is stopped");
+    end
+  endtask
+
+  initial begin
+    logic [23:0] frozen;
+    int          hp_code, lp_code;
+    realtime     rise;
+
+    // power up with EN low
+    #10 en = 1'b0;
+    repeat (4) @(posedge clk);
+
+    calibration_case("code near 8, MODE high at READY", 8.3, 8.9, 1'b1);
+    calibration_case("code near 32, MODE low at READY", 32.6, 31.4, 1'b0);
+    calibration_case("code near 56, MODE high at READY", 55.8, 56.2, 1'b1);
+    calibration_case("current exactly on a code boundary", 32.0, 48.0, 1'b0);
+
+    begin_case("boundary gives the code below the trip point");
+    check(ideal_code(32.0, HP_STEP) == 31 && ideal_code(48.0, LP_STEP) == 47, "boundary codes 31 and 47");
+    end_case();
+
+    begin_case("MODE toggled during calibration is ignored");
+    set_loop(20.2, 43.7);
+    start(1'b0);
+    while (ready !== 1'b1 && edges < 24) begin
+      #370 mode = !mode;
+    end
+    mode = 1'b0;
+    wait_ready();
+    check_result(ideal_code(20.2, HP_STEP), ideal_code(43.7, LP_STEP), 1'b0, 1'b0);
+    end_case();
+
+    begin_case("MODE change after READY is break-before-make");
+    set_loop(27.3, 38.8);
+    hp_code = ideal_code(27.3, HP_STEP);
+    lp_code = ideal_code(38.8, LP_STEP);
+    start(1'b1);
+    wait_ready();
+    check_result(hp_code, lp_code, 1'b1, 1'b0);
+    repeat (3) @(posedge clk);
+    switch_mode(1'b0, lp_code);
+    repeat (5) @(posedge clk);
+    switch_mode(1'b1, hp_code);
+    repeat (2) @(posedge clk);
+    switch_mode(1'b0, lp_code);
+    end_case();
+
+    begin_case("EN glitch during calibration resets and restarts");
+    set_loop(40.4, 12.6);
+    start(1'b1);
+    wait_edges(12);
+    #200 en = 1'b0;
+    #1 check(outputs === SAFE, "every output at reset 1 ns after EN falls");
+    #49 en = 1'b1;
+    #1 check(outputs === SAFE, "outputs stay at reset after EN returns");
+    wait_ready();
+    check_result(ideal_code(40.4, HP_STEP), ideal_code(12.6, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    begin_case("EN low for a long time");
+    en = 1'b0;
+    #1 check(outputs === SAFE, "every output at reset 1 ns after EN falls");
+    for (int i = 0; i < 200; i++) begin
+      @(posedge clk);
+      mode = i[0];
+      #1 check(outputs === SAFE, "outputs at reset with EN low and the clock running");
+    end
+    set_loop(33.3, 29.9);
+    mode = 1'b0;
+    #100 en = 1'b1;
+    #1 wait_ready();
+    check_result(ideal_code(33.3, HP_STEP), ideal_code(29.9, LP_STEP), 1'b0, 1'b0);
+    end_case();
+
+    begin_case("clock stopped before calibration");
+    set_loop(35.5, 24.1);
+    start(1'b1);
+    clock_run = 1'b0;
+    hold_clock(40000.0, SAFE);
+    check(edges == 0 && ready === 1'b0 && hp_on === 1'b0 && lp_on === 1'b0, "no step without a clock");
+    clock_run = 1'b1;
+    wait_ready();
+    check_result(ideal_code(35.5, HP_STEP), ideal_code(24.1, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    begin_case("clock stopped during calibration");
+    set_loop(18.7, 50.3);
+    start(1'b0);
+    wait_edges(10);
+    #99 clock_run = 1'b0;
+    frozen = outputs;
+    check(hp_on === 1'b1 && ready === 1'b0, "frozen inside the HP search");
+    hold_clock(30000.0, frozen);
+    clock_run = 1'b1;
+    wait_edges(20);
+    #99 clock_run = 1'b0;
+    frozen = outputs;
+    check(lp_on === 1'b1 && ready === 1'b0, "frozen inside the LP search");
+    hold_clock(30000.0, frozen);
+    clock_run = 1'b1;
+    wait_ready();
+    check_result(ideal_code(18.7, HP_STEP), ideal_code(50.3, LP_STEP), 1'b0, 1'b0);
+    end_case();
+
+    begin_case("EN low while the clock is stopped");
+    set_loop(30.1, 30.1);
+    start(1'b1);
+    wait_edges(20);
+    #99 clock_run = 1'b0;
+    #5000 en = 1'b0;
+    #1 check(outputs === SAFE, "every output at reset without a clock edge");
+    #5000 clock_run = 1'b1;
+    end_case();
+
+    begin_case("IREF missing pins both codes at 0");
+    set_loop(31.0, 33.0);
+    iref = 0.0;
+    start(1'b1);
+    wait_ready();
+    check_result(0, 0, 1'b1, 1'b1);
+    repeat (3) @(posedge clk);
+    mode = 1'b0;
+    repeat (6) @(posedge clk);
+    #1 check(hp_on === 1'b0 && lp_on === 1'b0 && ready === 1'b1, "both cells stay off after a MODE change");
+    iref = IREF;
+    end_case();
+
+    begin_case("replica too weak pins both codes at 63");
+    set_loop(1000.0, 1000.0);
+    start(1'b0);
+    wait_ready();
+    check_result(63, 63, 1'b0, 1'b1);
+    end_case();
+
+    begin_case("LP code pinned at 0 alone raises err");
+    set_loop(30.5, -4.0);
+    start(1'b1);
+    wait_ready();
+    check_result(30, 0, 1'b1, 1'b1);
+    end_case();
+
+    begin_case("READY timing");
+    set_loop(32.5, 32.5);
+    start(1'b1);
+    rise = $realtime;
+    wait_ready();
+    $display("  ready at clock edge %0d after EN rises, %0.2f us at 2 MHz",
+             ready_edge, (ready_time - rise) / 1000.0);
+    check(ready_edge == READY_EDGE && ready_edge < EDGE_LIMIT, "ready at edge 31, under 40");
+    end_case();
+
+    en = 1'b0;
+    #1000;
+    $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    $display("timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
