@@ -28,18 +28,18 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VCG}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=XHP_P}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
 T {1100 um: wider cascodes lose more to their own gate capacitance at 1.8 GHz than they gain in headroom} 60 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MCSHP_P[7:0] l=0.13u w=225u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MCSHP_P[7:0] l=0.13u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=XHP_P}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=GHP_P}
 C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=VSS}
-T {8 x 225 um: 140 mA peaks from 0.3 V of gate drive, and eight draws against the replica} 60 -320 0 0 0.25 0.25 {}
+T {8 x 225 um in 5 um fingers like the replica and the pedestal: 140 mA peaks from 0.3 V of gate drive} 60 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -400 0 0 {name=MCGHP_N l=0.45u w=1100u ng=110 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l9 lab=TAP_HP_N}
 C {lab_pin.sym} 680 -400 0 0 {name=l10 lab=VCG}
 C {lab_pin.sym} 720 -370 0 1 {name=l11 lab=XHP_N}
 C {lab_pin.sym} 720 -400 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MCSHP_N[7:0] l=0.13u w=225u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MCSHP_N[7:0] l=0.13u w=225u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l13 lab=XHP_N}
 C {lab_pin.sym} 680 -300 0 0 {name=l14 lab=GHP_N}
 C {lab_pin.sym} 720 -270 0 1 {name=l15 lab=VSS}
@@ -83,7 +83,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l42 lab=VCG}
 C {lab_pin.sym} 20 130 0 1 {name=l43 lab=XLP_P}
 C {lab_pin.sym} 20 100 0 1 {name=l44 lab=VSS}
 T {500 um: 65 mA peaks at ss_hot} 60 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCSLP_P[7:0] l=0.13u w=55u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MCSLP_P[7:0] l=0.13u w=55u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l45 lab=XLP_P}
 C {lab_pin.sym} -20 200 0 0 {name=l46 lab=GLP_P}
 C {lab_pin.sym} 20 230 0 1 {name=l47 lab=VSS}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 720 70 0 1 {name=l49 lab=TAP_LP_N}
 C {lab_pin.sym} 680 100 0 0 {name=l50 lab=VCG}
 C {lab_pin.sym} 720 130 0 1 {name=l51 lab=XLP_N}
 C {lab_pin.sym} 720 100 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCSLP_N[7:0] l=0.13u w=55u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCSLP_N[7:0] l=0.13u w=55u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l53 lab=XLP_N}
 C {lab_pin.sym} 680 200 0 0 {name=l54 lab=GLP_N}
 C {lab_pin.sym} 720 230 0 1 {name=l55 lab=VSS}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l85 lab=REPD}
 C {lab_pin.sym} 1280 -100 0 0 {name=l86 lab=VCGRHP}
 C {lab_pin.sym} 1320 -70 0 1 {name=l87 lab=XRHP}
 C {lab_pin.sym} 1320 -100 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MCSRHP[8:0] l=0.13u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MCSRHP[8:0] l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l89 lab=XRHP}
 C {lab_pin.sym} 1280 0 0 0 {name=l90 lab=VB_HP}
 C {lab_pin.sym} 1320 30 0 1 {name=l91 lab=VSS}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1320 170 0 1 {name=l101 lab=REPD}
 C {lab_pin.sym} 1280 200 0 0 {name=l102 lab=VCGRLP}
 C {lab_pin.sym} 1320 230 0 1 {name=l103 lab=XRLP}
 C {lab_pin.sym} 1320 200 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MCSRLP[7:0] l=0.13u w=55u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MCSRLP[7:0] l=0.13u w=55u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l105 lab=XRLP}
 C {lab_pin.sym} 1280 300 0 0 {name=l106 lab=VB_LP}
 C {lab_pin.sym} 1320 330 0 1 {name=l107 lab=VSS}

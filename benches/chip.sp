@@ -1,0 +1,60 @@
+chip: jactap from enable, both calibrations by the logic, then high-power and low-power bursts
+.include $ROOT/spice/jactap_analog.spice
+.include $ROOT/spice/jactap.spice
+.model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
+
+VPA vpa 0 {vdd}
+V12 v12 0 {v12}
+IREF v12 iref 50u
+
+* 2 MHz clock, enable and mode through 100 ohm with 2 ns edges
+VCLK clk_s 0 PULSE(0 {v12} 100n 2n 2n 248n 500n)
+VEN en_s 0 PWL(0 0 200n 0 202n {v12})
+VMODE mode_s 0 PWL(0 {v12} 16.15u {v12} 16.152u 0)
+RCLK clk_s clk 100
+REN en_s en 100
+RMODE mode_s mode 100
+
+* 0 dBm available from 50 ohm a side, in one burst after READY and one after the change to low power;
+* the envelope is a pwl source so that the solver places breakpoints at each burst
+VENV env 0 PWL(0 0 15.7u 0 15.705u 1 16.1u 1 16.105u 0 18.15u 0 18.155u 1 18.6u 1)
+BRFP srcp 0 V = 0.4472*v(env)*sin(2*pi*1.8e9*time)
+BRFN srcn 0 V = -0.4472*v(env)*sin(2*pi*1.8e9*time)
+RSP srcp rfin_p 50
+RSN srcn rfin_n 50
+RL rfout_p rfout_n 50
+
+xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
+
+.control
+set num_threads=1
+set noaskquit
+save v(rfout_p) v(rfout_n) v(ready) v(err) v(xdut.hp_on) v(xdut.lp_on) v(en)
+tran 0.1n 18.6u
+meas tran t_en when v(en)=0.6 rise=1
+meas tran t_ready when v(ready)=0.6 rise=1
+let pload = (v(rfout_p)-v(rfout_n))^2/50
+meas tran pout_hp avg pload from=16.0u to=16.1u
+meas tran pout_lp avg pload from=18.5u to=18.6u
+meas tran hp_on_min min v(xdut.hp_on) from=15.7u to=16.1u
+meas tran lp_on_min min v(xdut.lp_on) from=18.15u to=18.6u
+meas tran err_max max v(err) from=15.7u to=18.6u
+
+let ready_us = (t_ready - t_en)*1e6
+let hp_pout_dbm = 10*log10(pout_hp/1m)
+let lp_pout_dbm = 10*log10(pout_lp/1m)
+
+* a burst that missed its cell gives no output figure
+if hp_on_min lt 0.6 or err_max gt 0.6
+  echo "chip: the high-power cell was not on through its burst, or ERR rose"
+  let hp_pout_dbm = -100
+end
+if lp_on_min lt 0.6 or err_max gt 0.6
+  echo "chip: the low-power cell was not on through its burst, or ERR rose"
+  let lp_pout_dbm = -100
+end
+echo "ready_us = $&ready_us"
+echo "hp_pout_dbm = $&hp_pout_dbm"
+echo "lp_pout_dbm = $&lp_pout_dbm"
+.endc
+.end

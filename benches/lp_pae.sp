@@ -1,0 +1,85 @@
+lp_pae: low-power mode with the input searched for 10.0 dBm output, codes from a dc trim search
+.include $ROOT/spice/jactap_analog.spice
+.include $ROOT/benches/analog_harness.spice
+
+.param arf=0 frf=1.8e9
+
+* 50 ohm a side, so the source voltage a side is sqrt(0.2 x available power in mW)
+VRFP srcp 0 SIN(0 {arf} {frf})
+VRFN srcn 0 SIN(0 {-arf} {frf})
+RSP srcp rfin_p 50
+RSN srcn rfin_n 50
+RL rfout_p rfout_n 50
+
+.control
+set num_threads=1
+set noaskquit
+alterparam mode = 0
+
+* trim search: the centre tap carries both cells' drain current
+let code = 0
+let bit = 32
+while bit ge 1
+  let trial = code + bit
+  alterparam clp = $&trial
+  reset
+  op
+  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(xdut.xtransformer.n4) - v(xdut.tap_hp_p))/2.74
+  if iq lt 4m
+    let code = trial
+  end
+  let bit = floor(bit/2)
+end
+alterparam clp = $&code
+alterparam lhalf = 1
+echo "code_lp = $&code"
+
+* secant search on the input power, bounded by count
+let pin = 2
+let slope = 1
+let last_pin = 0
+let last_pout = 0
+let pout_dbm = -100
+let pass = 0
+while pass lt 8
+  let vsrc = sqrt(0.2m*10^(pin/10))
+  alterparam arf = $&vsrc
+  reset
+  tran 20p 450n 300n
+  let pload = (v(rfout_p)-v(rfout_n))^2/50
+  meas tran pout avg pload from=350n to=450n
+  meas tran ivpa avg i(VPA) from=350n to=450n
+  meas tran iv12 avg i(V12) from=350n to=450n
+  let pout_dbm = 10*log10(pout/1m)
+  if abs(pout_dbm - 10) lt 0.05
+    break
+  end
+  if pass gt 0
+    let slope = (pout_dbm - last_pout)/(pin - last_pin)
+    if slope lt 0.3
+      let slope = 0.3
+    end
+  end
+  let last_pin = pin
+  let last_pout = pout_dbm
+  let pin = pin + (10 - pout_dbm)/slope
+  let pass = pass + 1
+end
+
+let pdc = -ivpa*v(vpa)[0] - iv12*v(v12)[0]
+let pae_pct = 100*(pout - 1m*10^(pin/10))/pdc
+let pdc_mw = pdc*1e3
+let pin_dbm = pin
+
+* a search that did not reach 10.0 dBm gives no efficiency at all
+if abs(pout_dbm - 10) ge 0.05
+  echo "lp_pae: the input search did not reach 10.0 dBm"
+  let pae_pct = -100
+end
+echo "search_passes = $&pass"
+echo "lp_pout_dbm = $&pout_dbm"
+echo "pin_dbm = $&pin_dbm"
+echo "pdc_mw = $&pdc_mw"
+echo "pae_pct = $&pae_pct"
+.endc
+.end

@@ -1,0 +1,25 @@
+* jactap analog blocks
+
+.subckt jactap_analog RFIN_P RFIN_N RFOUT_P RFOUT_N VPA V12 VSS IREF
++ HP_ON HP_OFF LP_ON LP_OFF HOLD_HP HOLD_LP SENSE_ON STROBE
++ CODE_HP5 CODE_HP4 CODE_HP3 CODE_HP2 CODE_HP1 CODE_HP0 HALF_HP
++ CODE_LP5 CODE_LP4 CODE_LP3 CODE_LP2 CODE_LP1 CODE_LP0 HALF_LP CMP
+
+* driver slices and the master reference diode
+xdriver RFIN_P RFIN_N IREF HP_ON LP_ON hpin_p hpin_n lpin_p lpin_n V12 VSS driver
+
+* gate bias of each cell
+xdac_hp V12 VSS IREF CODE_HP5 CODE_HP4 CODE_HP3 CODE_HP2 CODE_HP1 CODE_HP0 HALF_HP vb_hp bias_dac
+xdac_lp V12 VSS IREF CODE_LP5 CODE_LP4 CODE_LP3 CODE_LP2 CODE_LP1 CODE_LP0 HALF_LP vb_lp bias_dac
+
+* cascode cells and replicas
+xcore VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp HP_OFF LP_OFF HOLD_HP HOLD_LP
++ tap_hp_p tap_hp_n tap_lp_p tap_lp_n repd pa_core
+
+* replica current against IREF
+xsense VPA V12 VSS repd IREF SENSE_ON STROBE CMP sense
+
+* output network, kept outside the drawn core
+xtransformer RFOUT_P RFOUT_N tap_hp_p tap_hp_n tap_lp_p tap_lp_n VPA VSS autotransformer
+
+.ends jactap_analog
