@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic check test main clean
+.PHONY: all netlists logic check blocks test main clean
 
 all: netlists logic
 
@@ -26,6 +26,8 @@ build/logic/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
 check:
 	tclsh tests/compression_test.tcl
+	tclsh tests/stress_test.tcl
+	tclsh tests/model_test.tcl
 
 test: all check
 	@status=0; \
@@ -35,8 +37,16 @@ test: all check
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# design testbenches of the leaf cells, run outside sign-off with the kit's .spiceinit in the root
+blocks: netlists
+	@mkdir -p build/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit .spiceinit
+	for bench in benches/blocks/*_tb.sp; do \
+	  ngspice -b $$bench > build/blocks/$$(basename $$bench .sp).log 2>&1 || exit 1; \
+	done
+
 main: all
 	signoff sim signoff/jactap.toml chip --corner tt
 
 clean:
-	rm -rf build spec
+	rm -rf build spec .spiceinit

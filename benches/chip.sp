@@ -3,6 +3,9 @@ chip: jactap from enable, both calibrations by the logic, then high-power and lo
 .include $ROOT/spice/jactap.spice
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
 
+* trapezoidal steps keep the 1.8 GHz swing undamped and run several times faster than gear
+.option method=trap reltol=1e-3 trtol=20
+
 VPA vpa 0 {vdd}
 V12 v12 0 {v12}
 IREF v12 iref 50u

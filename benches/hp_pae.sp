@@ -3,6 +3,9 @@ hp_pae: high-power mode at 0 dBm available, codes from a dc trim search
 
 .include $ROOT/benches/analog_harness.spice
 
+* trapezoidal steps of at most 20 ps keep the 1.8 GHz swing undamped and run several times faster than gear
+.option method=trap reltol=1e-3 trtol=20
+
 .param arf=0 frf=1.8e9
 
 * 50 ohm a side, so 0 dBm available is 0.447 V of source voltage a side
@@ -36,7 +39,7 @@ alterparam arf = 0.4472
 reset
 echo "code_hp = $&code"
 
-tran 20p 500n 300n
+tran 20p 500n 300n 20p
 let pload = (v(rfout_p)-v(rfout_n))^2/50
 meas tran pout avg pload from=400n to=500n
 meas tran ivpa avg i(VPA) from=400n to=500n

@@ -2,9 +2,13 @@ lp_pae: low-power mode with the input searched for 10.0 dBm output, codes from a
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/benches/analog_harness.spice
 
+* trapezoidal steps of at most 20 ps keep the 1.8 GHz swing nearly undamped and run several times faster than gear;
+* a little damping (xmu 0.4) stops the trapezoidal ringing that aborted the first ss_hot run
+.option method=trap xmu=0.4 reltol=1e-3 trtol=20
+
 .param arf=0 frf=1.8e9
 
-* 50 ohm a side, so the source voltage a side is sqrt(0.2 x available power in mW)
+* 50 ohm a side, so the source amplitude a side is sqrt(0.2 V^2 x available power in mW)
 VRFP srcp 0 SIN(0 {arf} {frf})
 VRFN srcn 0 SIN(0 {-arf} {frf})
 RSP srcp rfin_p 50
@@ -15,6 +19,15 @@ RL rfout_p rfout_n 50
 set num_threads=1
 set noaskquit
 alterparam mode = 0
+
+* vectors made before the first analysis live in the constant plot and survive every run below
+let pin = 2
+let slope = 1
+let last_pin = 0
+let last_pout = 0
+let pout_dbm = -100
+let pass = 0
+let vsrc = 0
 
 * trim search: the centre tap carries both cells' drain current
 let code = 0
@@ -35,17 +48,11 @@ alterparam lhalf = 1
 echo "code_lp = $&code"
 
 * secant search on the input power, bounded by count
-let pin = 2
-let slope = 1
-let last_pin = 0
-let last_pout = 0
-let pout_dbm = -100
-let pass = 0
 while pass lt 8
-  let vsrc = sqrt(0.2m*10^(pin/10))
+  let vsrc = sqrt(0.2*10^(pin/10))
   alterparam arf = $&vsrc
   reset
-  tran 20p 450n 300n
+  tran 20p 450n 300n 20p
   let pload = (v(rfout_p)-v(rfout_n))^2/50
   meas tran pout avg pload from=350n to=450n
   meas tran ivpa avg i(VPA) from=350n to=450n

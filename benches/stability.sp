@@ -2,6 +2,9 @@ stability: differential s-parameters and a common-mode step in each mode
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/benches/analog_harness.spice
 
+* trapezoidal steps of at most 20 ps keep the 1.8 GHz swing undamped and run several times faster than gear
+.option method=trap reltol=1e-3 trtol=20
+
 .param icm=0 cport=1 rload=1e12
 
 * four single-ended ports behind ideal dc blocks, combined into the differential mode below:
@@ -27,6 +30,16 @@ ICMN 0 rfout_n PULSE(0 {icm} 1n 0.1n 0.1n 1 1)
 .control
 set num_threads=1
 set noaskquit
+
+* vectors made before the first analysis live in the constant plot and survive every run below
+let code = 0
+let bit = 0
+let trial = 0
+let target = 0
+let iq = 0
+let k_min = 0
+let delta_max = 0
+let cm_decay = 0
 
 foreach cell 1 0
   alterparam mode = $cell
@@ -73,7 +86,7 @@ foreach cell 1 0
   alterparam cport = 1e-18
   alterparam rload = 50
   reset
-  tran 10p 40n
+  tran 10p 40n 0 20p
   let vcm = (v(rfout_p) + v(rfout_n))/2
   meas tran early pp vcm from=3n to=13n
   meas tran late pp vcm from=25n to=35n

@@ -2,10 +2,13 @@ sweep: high-power input ramped from -12 to +10 dBm available in 1 dB steps, code
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/benches/analog_harness.spice
 
+* trapezoidal steps of at most 20 ps keep the 1.8 GHz swing undamped and run several times faster than gear
+.option method=trap reltol=1e-3 trtol=20
+
 * a longer first step settles the bias networks, then each 1 dB step is held 150 ns
 .param tfirst=300n thold=150n
-BRFP srcp 0 V = sqrt(0.2m*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10)) * sin(2*pi*1.8e9*time)
-BRFN srcn 0 V = -sqrt(0.2m*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10)) * sin(2*pi*1.8e9*time)
+BRFP srcp 0 V = sqrt(0.2*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10)) * sin(2*pi*1.8e9*time)
+BRFN srcn 0 V = -sqrt(0.2*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10)) * sin(2*pi*1.8e9*time)
 RSP srcp rfin_p 50
 RSN srcn rfin_n 50
 RL rfout_p rfout_n 50
@@ -33,7 +36,7 @@ alterparam hhalf = 1
 reset
 echo "code_hp = $&code"
 
-tran 20p 3.75u
+tran 20p 3.75u 0 20p
 let pload = (v(rfout_p)-v(rfout_n))^2/50
 let step = 0
 while step lt 23

@@ -21,3 +21,48 @@ Simulation time of unit-cell arrays
 -----------------------------------
 
 The first cuts of the bias DAC and the sense mirror built every binary weight and every mirror ratio from unit transistors (130 and 382 devices). A 20 ns transient of the high-power chain took 27 s against 8 s with the DACs replaced by fixed sources, which put the RF benches at about 11 minutes a corner. The kit draws threshold mismatch scaled by gate area for each instance, and length and width offsets of 2 nm and 4 nm for each instance, so at a length of 1 um one instance of n units matches n separate units within 0.2%. Long-channel mirrors and DAC weights are therefore single instances of the scaled width, and separate instances are kept only where the length is 0.13 um (the cells, their replicas and the pedestal diode).
+
+Common-source drain over its rating at 2.0 V and full drive
+-----------------------------------------------------------
+
+The stress bench (tt, 2.0 V and 1.32 V, +6 dBm available) found 1.98 V drain to source on the HP common-source devices in HP mode, against 1.5 V. The plan estimated 1.25 V. When the drain swings to its peak (2.9 V) the common-source device is off, and the cascode, with its gate at VPA, charges the inner node until it carries almost no current. With the drain that high the sg13_hv device's threshold falls far enough (drain-induced barrier lowering and a low subthreshold current) that the node rises to within about 0.2 V of VPA. The 130 kohm bleed holds the idle node at 1.26 to 1.28 V, but at 1.8 GHz it cannot move the node within a cycle.
+
+A lower cascode gate cures the stress but costs output: in a run of the HP cell alone at tt, a gate at 0.85 VPA lost 2.3 dB. A clamp that holds the cascode gate near 1.7 V only at the top of the supply range is the likely fix, at about 0.8 dB of HP output at tt, which the design does not have in hand. It is not built, and stress_lv stays on the pending list.
+
+HP output short at ss_hot
+-------------------------
+
+hp_pae at ss_hot gave 10.6 dBm at 0 dBm available against 14.6 dBm at tt. The driver slice, on 1.08 V and at 105 C, gives the HP gate much less swing, and the cascode headroom at 1.6 V is smaller.
+
+The attempts on the drive were runs of the whole HP chain at tt with code 33, each 150 ns into the burst, so every figure is about 0.65 dB under the settled one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - HP output
+   * - none (12 pF coupling, 3.7 pF driver input, 22 : 2 : 1, 192 um slice)
+     - 13.16 dBm
+   * - HP coupling capacitor 20 pF
+     - 13.33 dBm
+   * - driver input capacitor 8 pF
+     - 13.43 dBm
+   * - tap ratio 23 : 1 : 1
+     - 13.38 dBm
+   * - the three together
+     - 13.78 dBm
+   * - and a 260 um slice at about 25 mA, run into its load line
+     - 15.25 dBm
+
+The last set is the design. The main row at ss_hot and the HP PAE row remain unmet.
+
+Bench faults found while bringing up the benches
+------------------------------------------------
+
+The first quiescent-current probe took the drop across the primary's series resistor on one side and across the inductor on the other, so it read half the current, and the DC trim searches drove the cells to twice their target. Both halves are now taken across their resistors.
+
+ngspice drops a vector made with ``let`` after the first analysis when the vector was first made inside an analysis's plot. The search loops of lp_pae and stability lost their state this way. Every loop variable is now made before the first analysis, in the constant plot.
+
+The input ramp of the sweep and the search of lp_pae first used 0.2 mV squared per mW for the source amplitude instead of 0.2 V squared per mW, which drives 30 dB low.
+
+Gear integration at the kit's reltol of 1e-4 made each RF bench take five to eight minutes a corner. Trapezoidal integration at a reltol of 1e-3 with steps of at most 20 ps gave the HP output within 0.04 dB (14.55 against 14.58 dBm at tt) in a fifth of the time, so the RF benches use it.

@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Each finding below was fixed in the plan. No circuit exists yet, so none of the runs named in the last column has been made, and every one of them is listed in the pending list.
+The plan was reviewed before design work began, a second time after its first fixes, and once more after those. Each finding below was fixed in the plan before the circuit was built, except where the fix column says otherwise. The last column names the run that covers the finding now, and says plainly where that run has not been made yet.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 40 8 26 20
 
    * - ID
      - Failing case
@@ -12,62 +16,138 @@ The plan was reviewed before design work began. Each finding below was fixed in 
      - Fix
      - Test or run
    * - R1
-     - The DAC pedestal diode at the cell's own density put the needed code below zero, and Iq came out 13 to 35% high.
+     - The DAC pedestal diode at the cell's own density and a lower drain voltage put the needed code below zero, and Iq came out 13 to 35% high.
      - serious
-     - Pedestal diode at one eighth of the density, about 80 mV below the typical target, so typical lands near code 32.
-     - cal prints code_hp and code_lp at every corner (not built)
+     - Pedestal diode at about one tenth of the cells' density, in the cells' 5 um fingers, so the target lies near code 32.
+     - cal prints code_hp and code_lp at every corner
    * - R2
      - A high-voltage cascode at the comparator input could not rise far enough at 1.08 V and -40 C, so every strobe read low.
      - serious
-     - A diode-connected sg13_lv mirror feeds the latch, and the sg13_hv PMOS output cascode is biased from VPA.
-     - cal at ss_cold and ss_hot (not built)
+     - No cascode at the latch input. A diode-connected sg13_lv mirror feeds the latch, and the sg13_hv PMOS output cascode is biased from VPA.
+     - cal at ss_cold and ss_hot
    * - R3
      - The off LP gate shared the driver node and saw 1.71 V gate to drain at full drive.
      - serious
-     - One driver slice per cell, with the off slice biased off.
-     - stress at 2.0 V and 1.32 V, +6 dBm, every corner (not built)
+     - One driver slice per cell. The off slice is biased off, and its outputs rest at VSS behind an open header (see the design notes).
+     - stress at 2.0 V and 1.32 V, +6 dBm, every corner
    * - R4
      - A held replica pulled the shared cascode gate net low and starved the other replica.
      - serious
      - Each replica cascode gate has its own 100 kohm feed from VPA and its own hold switch.
-     - cal codes in range, chip output after READY (not built)
+     - cal codes in range; chip output after READY
    * - R5
      - With cascode gates at 0.9 VPA the HP current clipped near 78 mA at ss_hot.
      - serious
-     - Cascode gates at VPA, cascodes widened to 2200 um (HP) and 1050 um (LP).
-     - sweep and hp_pae at ss_hot, stress (not built)
+     - Cascode gates at VPA. The cascodes were not widened to 2200 um in the end, because a wider cascode lost more to its gate capacitance than it gained (see the design notes); they are 1100 um (HP) and 500 um (LP).
+     - hp_pae and sweep at ss_hot; stress
    * - R6
      - The driver could not give the HP gate its planned swing at 1.08 V.
      - serious
-     - HP slice at 14 mA per side into about 38 ohm, LP slice in class AB.
-     - hp_pae at ss_hot, lp_idle at tt (not built)
+     - HP slice sized up until the HP gate gets about 0.3 V at tt; LP slice in class AB. The HP output at ss_hot is still short (see the pending list).
+     - hp_pae at ss_hot; lp_idle at tt
    * - R7
      - A truncating search errs by up to one LSB on one side.
      - serious
-     - The reference is offset by half an LSB so that the search ends within half an LSB.
-     - cal at ss_cold, the 20-seed mismatch run (not built)
+     - The search keeps a bit while the replica current is below IREF, then switches on a half-weight DAC element (see S1).
+     - cal at ss_cold; the 20-seed mismatch run
    * - R8
      - CI needed about 295 core-minutes against 240.
      - serious
-     - 5 kohm gate-bias resistors, the sweep as one ramp, faults aimed at short benches.
-     - CPU table in the README (not built)
+     - 5 kohm gate-bias resistors, the sweep as one ramp, long-channel mirrors and DAC weights as single scaled devices.
+     - CPU table in the README
    * - R9
      - The first HP strobe came before the DAC node had settled.
      - minor
      - Two settling cycles after each cell is released.
-     - cal done_us, codes against the DC trim search (not built)
+     - cal done_us; the logic testbench checks the settling cycles
    * - R10
      - The S-parameter bench sees only the differential mode.
      - minor
-     - A common-mode step in each mode, with its decay printed.
-     - stability prints cm_decay (not built)
+     - A common-mode current step in each mode, with its decay printed.
+     - stability prints hp_cm_decay and lp_cm_decay
    * - R11
      - The series loss resistors carry the DC drain current and cost HP headroom.
      - minor
      - Kept as the conservative model.
-     - hp_pae, sweep (not built)
+     - hp_pae, sweep
    * - R12
      - Replica mismatch came to 4.1% at 3 sigma against 3.9% budgeted.
      - minor
-     - Replica from eight or more instances, budgeted over 20 seeds.
-     - the 20-seed mismatch run (not built)
+     - Replicas from eight or more instances at the cells' finger width.
+     - the 20-seed mismatch run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A threshold of IREF less half an LSB leaves the search 0.5 to 1.5 LSB low, up to -10.9% for LP at tt with the random terms.
+     - serious
+     - One rule for the logic and the comparator: a bit is kept while the replica current is below IREF. After the sixth bit the logic switches on the half-weight element, which centres the current within half an LSB.
+     - the sense testbench trips at 1.995 mA at tt (-0.27%); cal prints the Iq error at every corner; the 20-seed run
+   * - S2
+     - With a cell off and RF idle at 2.0 V, the cascode charges the inner node to within 0.1 V of the sg13_lv rating.
+     - serious
+     - An always-connected rhigh bleed of 130 kohm on each inner node, scaled in the replicas.
+     - stress runs RF-idle states in each mode and with everything off, 2 us each; the off inner nodes settle at 1.26 to 1.28 V at tt
+   * - S3
+     - P1dB read from small-signal gain reports saturated power, because the HP gain expands first.
+     - serious
+     - P1dB is the first output beyond the gain peak that is 1 dB below it, from one Tcl procedure shared by the sweep and the model; a ramp with no such point fails.
+     - tests of the procedure (an expanding ramp, a peak between points, a ramp with no compression, garbled input); sweep and model print P1dB
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - P1dB read off a 2 dB grid decides the 14 dBm row by grid luck.
+     - serious
+     - 1 dB steps held 150 ns, a parabola through the highest gain and its neighbours, the crossing interpolated linearly.
+     - procedure tests with a crossing in mid-step and a peak between points
+   * - T2
+     - One fixed comparator offset cannot be half an LSB in both modes at every corner.
+     - minor
+     - The half-weight element (S1).
+     - cal codes and Iq error at every corner
+   * - T3
+     - The off HP cell's bleeds and the DAC step at the major carry were missing from the error budget.
+     - minor
+     - Both budgeted.
+     - the 20-seed run
+   * - T4
+     - A bleed gated by EN or made from an IREF mirror vanishes with EN low or IREF missing.
+     - minor
+     - The bleed is a resistor, always connected.
+     - stress, everything-off state
+   * - T5
+     - A sweep that stops at the -1 dB point reads Psat low.
+     - minor
+     - The ramp runs on to +10 dBm.
+     - sweep
+   * - T6
+     - Rectification moves the gate bias at each step.
+     - minor
+     - Each step held 150 ns, with two measurement windows compared.
+     - sweep prints window_spread_db
+
+Found sound
+-----------
+
+The reviews found these parts sound, and the runs so far agree where they were made: calibration completes in 15.4 us (cal at tt), the LP idle power is under 22 mW (19.3 mW, cal at tt), MODE is read only after READY with break-before-make (logic testbench), and a missing IREF pins the codes and raises ERR (logic testbench).

@@ -83,12 +83,12 @@ C {lab_pin.sym} 880 300 0 0 {name=p51 lab=HP_ON}
 C {lab_pin.sym} 920 330 0 1 {name=p52 lab=hp_mirror}
 C {lab_pin.sym} 920 300 0 1 {name=p53 lab=V12}
 T {turns the pmos mirror off} 840 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 300 0 0 {name=MREP_HP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 300 0 0 {name=MREP_HP l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 270 0 1 {name=p54 lab=hp_bias}
 C {lab_pin.sym} 1030 300 0 0 {name=p55 lab=hp_bias}
 C {lab_pin.sym} 1070 330 0 1 {name=p56 lab=VSS}
 C {lab_pin.sym} 1070 300 0 1 {name=p57 lab=VSS}
-T {one 2.4 um finger, 1/80 of a side} 990 345 0 0 0.2 0.2 {}
+T {one 1.8 um finger, 1/144 of a side} 990 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MOFF_HP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=p58 lab=hp_bias}
 C {lab_pin.sym} 1180 300 0 0 {name=p59 lab=hp_off}
@@ -99,16 +99,16 @@ C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RB_HP_P w=1u l=11u model=rppd body=VSS sp
 C {lab_pin.sym} 0 470 0 1 {name=p62 lab=hp_bias}
 C {lab_pin.sym} 0 530 0 1 {name=p63 lab=hp_gate_p}
 T {gate bias feed} -60 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 500 0 0 {name=CIN_HP_P model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 500 0 0 {name=CIN_HP_P model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 150 470 0 1 {name=p64 lab=RFIN_P}
 C {lab_pin.sym} 150 530 0 1 {name=p65 lab=hp_gate_p}
-T {3.7 pF, large against the gate} 90 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MHP_P l=0.13u w=192u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 pF, large against the gate} 90 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MHP_P l=0.13u w=260u ng=108 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=p66 lab=HPOUT_P}
 C {lab_pin.sym} 280 500 0 0 {name=p67 lab=hp_gate_p}
 C {lab_pin.sym} 320 530 0 1 {name=p68 lab=VSS}
 C {lab_pin.sym} 320 500 0 1 {name=p69 lab=VSS}
-T {192 um per side, 14 mA at 73 uA/um} 240 545 0 0 0.2 0.2 {}
+T {260 um per side, about 25 mA: the slice runs into its load line on the peaks, which gave the hp gate 2 dB more drive than a linear slice} 240 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 500 0 0 {name=RL_HP_P w=20u l=2.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 470 0 1 {name=p70 lab=hp_supply}
 C {lab_pin.sym} 450 530 0 1 {name=p71 lab=HPOUT_P}
@@ -123,16 +123,16 @@ C {sg13g2_pr/rppd.sym} 750 500 0 0 {name=RB_HP_N w=1u l=11u model=rppd body=VSS 
 C {lab_pin.sym} 750 470 0 1 {name=p76 lab=hp_bias}
 C {lab_pin.sym} 750 530 0 1 {name=p77 lab=hp_gate_n}
 T {gate bias feed} 690 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CIN_HP_N model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=CIN_HP_N model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 1 {name=p78 lab=RFIN_N}
 C {lab_pin.sym} 900 530 0 1 {name=p79 lab=hp_gate_n}
-T {3.7 pF, large against the gate} 840 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 500 0 0 {name=MHP_N l=0.13u w=192u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 pF, large against the gate} 840 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 500 0 0 {name=MHP_N l=0.13u w=260u ng=108 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 470 0 1 {name=p80 lab=HPOUT_N}
 C {lab_pin.sym} 1030 500 0 0 {name=p81 lab=hp_gate_n}
 C {lab_pin.sym} 1070 530 0 1 {name=p82 lab=VSS}
 C {lab_pin.sym} 1070 500 0 1 {name=p83 lab=VSS}
-T {192 um per side, 14 mA at 73 uA/um} 990 545 0 0 0.2 0.2 {}
+T {260 um per side, about 25 mA: the slice runs into its load line on the peaks, which gave the hp gate 2 dB more drive than a linear slice} 990 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=RL_HP_N w=20u l=2.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 470 0 1 {name=p84 lab=hp_supply}
 C {lab_pin.sym} 1200 530 0 1 {name=p85 lab=HPOUT_N}

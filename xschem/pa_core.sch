@@ -51,11 +51,11 @@ T {130 kohm bleed: about 10 uA holds the inner node of an idle off cell under th
 C {sg13g2_pr/rhigh.sym} 1000 -300 0 0 {name=RBLHP_N w=0.5e-6 l=44e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -330 0 1 {name=l19 lab=XHP_N}
 C {lab_pin.sym} 1000 -270 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 -180 0 0 {name=CCHP_P model=cap_cmim w=89e-6 l=89e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -180 0 0 {name=CCHP_P model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -210 0 1 {name=l21 lab=HPIN_P}
 C {lab_pin.sym} 0 -150 0 1 {name=l22 lab=GHP_P}
-T {12 pF: four times the gate, so 80% of the slice swing reaches it} 40 -180 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -180 0 0 {name=CCHP_N model=cap_cmim w=89e-6 l=89e-6 m=1 spiceprefix=X}
+T {20 pF: six times the gate, so 87% of the slice swing reaches it} 40 -180 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -180 0 0 {name=CCHP_N model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -210 0 1 {name=l23 lab=HPIN_N}
 C {lab_pin.sym} 700 -150 0 1 {name=l24 lab=GHP_N}
 C {sg13g2_pr/rppd.sym} 200 -180 0 0 {name=RGHP_P w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

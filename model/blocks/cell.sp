@@ -1,0 +1,52 @@
+* HP cell and output network driven at the HP inputs from a stepped differential sine
+* the source resistance stands for the HP slice's load resistors, and the gate bias is the trimmed DAC output
+
+VPA vpa 0 {vdd}
+VHPOFF hp_off 0 0
+VLPOFF lp_off 0 {v12}
+VHOLD hold 0 {v12}
+VREPD repd 0 {vdd}
+VBHP vb_hp 0 {vb}
+VBLP vb_lp 0 0
+VLPP lpin_p 0 0
+VLPN lpin_n 0 0
+
+xcore vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp hp_off lp_off hold hold
++ tap_hp_p tap_hp_n tap_lp_p tap_lp_n repd pa_core
+xtransformer rfout_p rfout_n tap_hp_p tap_hp_n tap_lp_p tap_lp_n vpa 0 autotransformer
+
+BGP srcp 0 V = vin_dc + v(envelope)*sin(2*pi*frf*time)
+BGN srcn 0 V = vin_dc - v(envelope)*sin(2*pi*frf*time)
+RGP srcp hpin_p 38
+RGN srcn hpin_n 38
+RL rfout_p rfout_n 50
+
+.control
+set num_threads=1
+set noaskquit
+tran 20p $&tstop
+
+* fundamental by a Fourier sum over whole cycles of each window
+let vgate = v(xcore.ghp_p) - v(xcore.ghp_n)
+let gate_cos = vgate*cos(2*pi*frf*time)
+let gate_sin = vgate*sin(2*pi*frf*time)
+let pload = (v(rfout_p) - v(rfout_n))^2/50
+let step = 0
+while step < steps
+  let t_end = tfirst + thold*step
+  let t_mid = t_end - window/2
+  let t_start = t_end - window
+  meas tran c_early integ gate_cos from=$&t_start to=$&t_mid
+  meas tran s_early integ gate_sin from=$&t_start to=$&t_mid
+  meas tran c_late integ gate_cos from=$&t_mid to=$&t_end
+  meas tran s_late integ gate_sin from=$&t_mid to=$&t_end
+  meas tran p_early avg pload from=$&t_start to=$&t_mid
+  meas tran p_late avg pload from=$&t_mid to=$&t_end
+  meas tran i_late avg i(VPA) from=$&t_mid to=$&t_end
+  let amp_early = 4*sqrt(c_early^2 + s_early^2)/window
+  let amp_late = 4*sqrt(c_late^2 + s_late^2)/window
+  let ivpa = -i_late
+  echo "block_step $&step $&amp_early $&amp_late $&p_early $&p_late $&ivpa"
+  let step = step + 1
+end
+.endc

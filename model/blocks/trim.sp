@@ -1,0 +1,32 @@
+* dc trim search of the HP code, as the transistor benches make it
+* the centre tap carries both cells' drain current
+
+RSP 0 rfin_p 50
+RSN 0 rfin_n 50
+RL rfout_p rfout_n 50
+
+.control
+set num_threads=1
+set noaskquit
+let code = 0
+let bit = 32
+while bit >= 1
+  let trial = code + bit
+  alterparam chp = $&trial
+  reset
+  op
+  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(vpa) - v(xdut.xtransformer.n4))/2.74
+  if iq < 16m
+    let code = trial
+  end
+  let bit = floor(bit/2)
+end
+alterparam chp = $&code
+alterparam hhalf = 1
+reset
+op
+let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(vpa) - v(xdut.xtransformer.n4))/2.74
+let vb = v(xdut.vb_hp)
+let vin_dc = (v(xdut.hpin_p) + v(xdut.hpin_n))/2
+echo "trim $&code $&iq $&vb $&vin_dc"
+.endc
