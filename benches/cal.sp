@@ -27,14 +27,15 @@ set noaskquit
 tran 1n 23u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
-meas tran t_lp when v(xdut.lp_on)=0.6 rise=2
 
 let iq = (v(vpa) - v(xdut.xanalog.xtransformer.n3))/2.74 + (v(xdut.xanalog.xtransformer.n4) - v(xdut.xanalog.tap_hp_p))/2.74
 let prail = -i(VPA)*v(vpa) - i(V12)*v(v12)
-let t1 = t_ready + 2u
+* fixed windows, 2 us after READY (15.6 us) and 2 us after the LP cell comes on (20.1 us), so that a run
+* whose cells stay off still gives its currents
+let t1 = 17.6u
 let t2 = t1 + 0.2u
 meas tran iq_hp avg iq from=$&t1 to=$&t2
-let t3 = t_lp + 2u
+let t3 = 22.1u
 let t4 = t3 + 0.2u
 meas tran iq_lp avg iq from=$&t3 to=$&t4
 meas tran p_lp avg prail from=$&t3 to=$&t4

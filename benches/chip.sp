@@ -3,8 +3,9 @@ chip: jactap from enable, both calibrations by the logic, then high-power and lo
 .include $ROOT/spice/jactap.spice
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
 
-* trapezoidal steps keep the 1.8 GHz swing undamped and run several times faster than gear
-.option method=trap reltol=1e-3 trtol=20
+* trapezoidal steps keep the 1.8 GHz swing undamped and run several times faster than gear; the step is left
+* to the default truncation control, because a looser one read the HP burst 0.6 dB low
+.option method=trap reltol=1e-3
 
 VPA vpa 0 {vdd}
 V12 v12 0 {v12}
@@ -13,14 +14,15 @@ IREF v12 iref 50u
 * 2 MHz clock, enable and mode through 100 ohm with 2 ns edges
 VCLK clk_s 0 PULSE(0 {v12} 100n 2n 2n 248n 500n)
 VEN en_s 0 PWL(0 0 200n 0 202n {v12})
-VMODE mode_s 0 PWL(0 {v12} 16.15u {v12} 16.152u 0)
+VMODE mode_s 0 PWL(0 {v12} 16.65u {v12} 16.652u 0)
 RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
 
-* 0 dBm available from 50 ohm a side, in one burst after READY and one after the change to low power;
-* the envelope is a pwl source so that the solver places breakpoints at each burst
-VENV env 0 PWL(0 0 15.7u 0 15.705u 1 16.1u 1 16.105u 0 18.15u 0 18.155u 1 18.6u 1)
+* 0 dBm available from 50 ohm a side, in one burst 0.6 us after READY and one 0.5 us after the low-power cell
+* comes on, so that the gate bias networks have settled from their code steps; the envelope is a pwl source
+* so that the solver places breakpoints at each burst
+VENV env 0 PWL(0 0 16.2u 0 16.205u 1 16.6u 1 16.605u 0 19.1u 0 19.105u 1 19.5u 1)
 BRFP srcp 0 V = 0.4472*v(env)*sin(2*pi*1.8e9*time)
 BRFN srcn 0 V = -0.4472*v(env)*sin(2*pi*1.8e9*time)
 RSP srcp rfin_p 50
@@ -33,15 +35,15 @@ xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
 set num_threads=1
 set noaskquit
 save v(rfout_p) v(rfout_n) v(ready) v(err) v(xdut.hp_on) v(xdut.lp_on) v(en)
-tran 0.1n 18.6u
+tran 0.1n 19.5u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let pload = (v(rfout_p)-v(rfout_n))^2/50
-meas tran pout_hp avg pload from=16.0u to=16.1u
-meas tran pout_lp avg pload from=18.5u to=18.6u
-meas tran hp_on_min min v(xdut.hp_on) from=15.7u to=16.1u
-meas tran lp_on_min min v(xdut.lp_on) from=18.15u to=18.6u
-meas tran err_max max v(err) from=15.7u to=18.6u
+meas tran pout_hp avg pload from=16.5u to=16.6u
+meas tran pout_lp avg pload from=19.4u to=19.5u
+meas tran hp_on_min min v(xdut.hp_on) from=16.2u to=16.6u
+meas tran lp_on_min min v(xdut.lp_on) from=19.1u to=19.5u
+meas tran err_max max v(err) from=16.2u to=19.5u
 
 let ready_us = (t_ready - t_en)*1e6
 let hp_pout_dbm = 10*log10(pout_hp/1m)

@@ -28,6 +28,9 @@ let last_pout = 0
 let pout_dbm = -100
 let pass = 0
 let vsrc = 0
+let step = 0
+let below = -15
+let above = 12
 
 * trim search: the centre tap carries both cells' drain current
 let code = 0
@@ -47,7 +50,7 @@ alterparam clp = $&code
 alterparam lhalf = 1
 echo "code_lp = $&code"
 
-* secant search on the input power, bounded by count
+* secant search on the input power inside a bracket, bounded by count and by the input range
 while pass lt 8
   let vsrc = sqrt(0.2*10^(pin/10))
   alterparam arf = $&vsrc
@@ -61,15 +64,30 @@ while pass lt 8
   if abs(pout_dbm - 10) lt 0.05
     break
   end
+  if pout_dbm lt 10
+    let below = pin
+  else
+    let above = pin
+  end
   if pass gt 0
     let slope = (pout_dbm - last_pout)/(pin - last_pin)
-    if slope lt 0.3
-      let slope = 0.3
-    end
+  end
+  if slope lt 0.3
+    let slope = 0.3
   end
   let last_pin = pin
   let last_pout = pout_dbm
-  let pin = pin + (10 - pout_dbm)/slope
+  let step = (10 - pout_dbm)/slope
+  if step gt 6
+    let step = 6
+  end
+  if step lt -6
+    let step = -6
+  end
+  let pin = pin + step
+  if pin le below or pin ge above
+    let pin = (below + above)/2
+  end
   let pass = pass + 1
 end
 

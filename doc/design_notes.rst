@@ -66,3 +66,13 @@ ngspice drops a vector made with ``let`` after the first analysis when the vecto
 The input ramp of the sweep and the search of lp_pae first used 0.2 mV squared per mW for the source amplitude instead of 0.2 V squared per mW, which drives 30 dB low.
 
 Gear integration at the kit's reltol of 1e-4 made each RF bench take five to eight minutes a corner. Trapezoidal integration at a reltol of 1e-3 with steps of at most 20 ps gave the HP output within 0.04 dB (14.55 against 14.58 dBm at tt) in a fifth of the time, so the RF benches use it.
+
+LP gain short at ss_hot
+-----------------------
+
+lp_pae at ss_hot could not reach 10 dBm: with +12 dBm available the LP output was 7.1 dBm, and the first input search, without a bracket, ran the input to absurd levels. The class-AB LP slice on 1.08 V at 105 C gives its cell too little swing. The search now stays within a bracket of -15 to +12 dBm and steps at most 6 dB, and a search that ends away from 10.0 dBm prints an efficiency of -100%. The circuit is not fixed, and lp_pae stays on the pending list (7.94% at ss_cold as well).
+
+Calibration bench windows
+-------------------------
+
+The calibration bench first took its LP window from the time the LP cell came on. With the comparator inputs swapped the search ends on a rail, ERR rises, the LP cell never comes on and the bench gave no figure at all. The windows are now fixed in time (17.6 us and 22.1 us), so a run whose cells stay off reports their currents near zero.

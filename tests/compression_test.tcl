@@ -1,32 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. benches lib compression.tcl]
 
-set passed 0
-set failed 0
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $message"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib checks.tcl]
 
 # gain of 20 dB rising 0.5 dB a step to 23 dB at 0 dBm, then falling 0.8 dB a step
 proc ramp {shape} {

@@ -2,32 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib stress.tcl]
 
-set passed 0
-set failed 0
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
-}
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $message"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib checks.tcl]
 
 proc case {name} {
     file join $::here cases $name

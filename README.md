@@ -1,6 +1,6 @@
 # jactap
 
-jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG13G2. A resistively loaded driver feeds a high-power (HP) and a low-power (LP) cascode cell, each on its own tap of one autotransformer winding, with the 50 ohm differential load across the whole winding. At enable, a successive-approximation loop in SystemVerilog sets each cell's gate bias so that a scaled replica draws a fixed multiple of the reference current IREF.
+jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG13G2, built for the transmitter of a wireless sensor node. A resistively loaded driver feeds a high-power (HP) and a low-power (LP) cascode cell, each on its own tap of one autotransformer winding, with the 50 ohm differential load across the whole winding. At enable, a successive-approximation loop in SystemVerilog sets each cell's gate bias so that a scaled replica of the cell draws a fixed multiple of the reference current IREF. Low-power-mode efficiency is the headline figure.
 
 ```
             +--> HP slice --> HP cell (CS lv / CG hv) --> HP tap --+
@@ -11,30 +11,103 @@ jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG1
                                                                                    ^ CLK, EN, MODE
 ```
 
-## Status
-
-No circuit is built yet. The repository holds the sign-off configuration, the locked limits and the pending list, and CI runs sign-off on them. Every row of the specification, every cell, the layout of the core and the four planted faults stand in `signoff/pending` as not built.
-
 ## Results
 
-| Figure | Value | Run |
-|---|---|---|
-| every specification row | not measured | no bench exists yet |
+Every figure below is from a `signoff sim` run, made while the design stood as committed, of the named bench at the named corner, on schematic netlists of every block (no block is drawn yet), with the logic co-simulated where the bench runs it. The model figures come from the envelope model. Rows that are not met stand in `signoff/pending` with their best figure. The chip bench was run at tt only outside the sign-off run, and the model at tt only; `signoff run` writes every corner into `spec/table.md`. The LP output of the chip bench (8.6 dBm at tt) is printed for information and has no row.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, view |
+|---|---|---|---|---|---|---|
+| main_tt, main: HP output at 0 dBm available, whole macro from EN | 14 dBm min | 14.43 dBm | see sign-off | see sign-off | see sign-off | chip, schematic |
+| HP output at 0 dBm available | (information) | 14.55 dBm | 10.58 dBm | 13.22 dBm | 17.08 dBm | hp_pae, schematic |
+| hp_pae | 25% min | 19.7% | 11.4% | 18.8% | 25.4% | hp_pae, schematic |
+| lp_pae at 10 dBm output | 8% min (12% stretch) | 12.35% | 10 dBm not reached (7.1 dBm at +12 dBm in) | 7.94% | 11.87% | lp_pae, schematic |
+| iq_hp after calibration | 14.72 to 17.28 mA | 16.14 mA | 16.28 mA | 15.82 mA | 15.73 mA | cal, schematic |
+| iq_hp_mismatch, iq_lp_mismatch, 20 seeds at tt | 14.72 to 17.28 mA, 3.68 to 4.32 mA | 15.49 to 16.60 mA, 3.86 to 4.15 mA | | | | cal, schematic |
+| iq_lp after calibration | 3.68 to 4.32 mA | 3.97 mA | 4.10 mA | 4.06 mA | 3.99 mA | cal, schematic |
+| code_hp, code_lp | 8 to 56 (plan) | 33, 32 | 41, 40 | 35, 35 | 26, 26 | cal, schematic |
+| cal_time | 20 us max | 15.40 us | 15.40 us | 15.40 us | 15.40 us | cal, schematic |
+| lp_idle | 22 mW max | 19.33 mW | | | | cal, schematic, logic power estimated |
+| hp_psat (stretch), HP P1dB from the sweep | 20 dBm min | 15.96 dBm, P1dB 14.28 dBm | | | | sweep, schematic |
+| hp_k, lp_k (least Rollett K, 0.1 to 6 GHz) | 1 min | 20.5, 50.0 | 35.4, 57.6 | 18.4, 38.9 | 15.0, 47.1 | stability, schematic |
+| hp_delta, lp_delta (largest abs Delta) | 1 max | 0.35, 0.36 | 0.36, 0.36 | 0.35, 0.37 | 0.34, 0.37 | stability, schematic |
+| stress_lv at 2.0 V and 1.32 V | 1.5 V max | 1.98 V | 1.74 V | 1.96 V | 2.18 V | stress, schematic |
+| stress_hv at 2.0 V and 1.32 V | 3.0 V max | 2.11 V | 2.05 V | 2.29 V | 2.10 V | stress, schematic |
+| hp_p1db | 14 dBm min | 11.97 dBm | not run | not run | not run | model |
+| model_agreement | 0.5 dB max | 0.40 dB | | | | model against schematic |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic (Icarus) |
+| flow_routed, slack slow and fast, derate | 0, 0 ns min, 5% | 0, 0.438 ns, 0.155 ns, 5% | | | | flow (OpenROAD) |
 
 ## Commands
 
-Run the whole-circuit bench at typical (it fails until the chip bench exists):
+Set-up on a fresh machine needs nothing beyond the tools below. Run the whole-circuit bench at typical (the macro from EN, both calibrations by the logic, then an HP and an LP burst):
 
     make main
 
-Run the tests, that is sign-off on every configuration in `signoff/`, followed by the pending list:
+Run the tests: the unit tests of the project's own measurement code, then sign-off on every configuration in `signoff/`, followed by the pending list:
 
     make test
 
+`make blocks` runs the design testbenches of the leaf cells outside sign-off.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, as well as ngspice, xschem and Icarus Verilog with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list, so jactap is not signed off yet. The build also needs ngspice with d_cosim and Icarus Verilog, xschem, Yosys and OpenROAD with the stock OpenROAD flow (`$FLOW_HOME`), tclsh, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs tclsh from Debian's packages where it is missing.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| RFIN_P, RFIN_N | input | V12 | RF input, 100 ohm differential termination |
+| RFOUT_P, RFOUT_N | output | VPA | ends of the autotransformer winding, DC at VPA, 50 ohm differential load |
+| VPA | supply | 1.6 to 2.0 V | centre tap, cascode gates, replicas, sense mirror |
+| V12 | supply | 1.08 to 1.32 V | driver, bias DACs, comparator, logic |
+| VSS | ground | | |
+| IREF | input | V12 | 50 uA reference current, sunk by the macro |
+| CLK | input | V12 | 2 MHz calibration clock |
+| EN | input | V12 | low resets; the rising edge starts calibration |
+| MODE | input | V12 | 1 selects HP, 0 selects LP; read once READY is high |
+| READY | output | V12 | high once both calibrations are complete |
+| ERR | output | V12 | high when either search ended on code 0 or 63 |
+
+## Calibration
+
+After EN rises and passes a two-stage synchroniser, the HP cell and its replica are released and settle for two clock cycles. The HP code is then searched MSB first, two cycles a bit, with the comparator strobed in the second cycle. A bit is kept while the replica current is below IREF, and after the sixth bit a half-weight DAC element is switched on, which centres the quiescent current within half an LSB. The LP cell follows in the same way. READY rises 31 clock edges after EN (15.4 us at 2 MHz), and the cell that MODE selects is switched on with its stored code.
+
+| Condition | Response |
+|---|---|
+| EN low, or a glitch low at any time | Every output returns to the safe state at once (asynchronous reset): both cells off, replicas held, comparator off, codes 0, READY and ERR low. The sequence restarts when EN rises again. |
+| Clock never runs after EN | Nothing advances: READY stays low and both cells stay off. |
+| Clock stops during calibration | The sequence freezes with READY low and only the cell under calibration on, and resumes when the clock returns. EN low still resets it without a clock. |
+| IREF missing | The comparator never reports the replica below IREF, so both codes end at 0. ERR and READY rise, and both cells stay off until EN falls. |
+| Either code ends at 0 or 63 | ERR rises and both cells stay off until EN falls, because the bias cannot be trusted. |
+| MODE changed during calibration | Ignored. The cell switched on at READY is the one MODE selects two clock edges before READY. |
+| MODE changed after READY | Break-before-make: both cells are off for exactly one cycle, then the new cell comes on with its stored code. |
 
 ## Bench CPU time
 
-No bench exists yet, so no CPU time is recorded.
+Each figure is the time of one `signoff sim` run of the bench at tt on this project's 8-core machine, which was shared with other runs at the time, so the figures are upper bounds of the single-thread CPU time. The sign-off run adds every other corner, the 20 mismatch samples of cal and the reruns of the planted faults.
+
+| Bench | Time at tt | What it runs |
+|---|---|---|
+| chip | 27 min | the macro from EN with the logic, 19.5 us with two 0.4 us bursts |
+| cal | 2.4 min | the macro from EN with the logic, RF idle, 23 us |
+| hp_pae | 1.6 min | DC trim search, then 500 ns at 0 dBm available |
+| lp_pae | 4.2 min | DC trim search, then two to eight 450 ns runs of the input search |
+| stability | about 5 min | two trim searches, S-parameters at 300 points, two 40 ns common-mode steps |
+| stress | 3.0 min | five states at 2.0 V, 0.4 us RF and 2 us idle each |
+| sweep | 11.9 min | trim search, then a 3.75 us ramp of 23 steps |
+| model | 8 to 17 min | trim, two block ramps, the transistor reference, the fit and the Icarus model |
+| logic | under 1 s | Icarus testbench and reset test |
+| flow | 1.6 min | the stock OpenROAD flow on the calibration logic |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row named must then fail. None of them is a switch in the product.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| inverted_compare | the logic keeps a bit on the opposite comparator decision | logic_bench |
+| swapped_latch_inputs | replica mirror and IREF copy on the opposite latch sides | iq_hp (codes end on 0, ERR rises, cells stay off) |
+| small_hp_coupling | HP coupling capacitors drawn at a hundredth of their area, which also moves the model's HP output | main_tt |
+
+The fourth fault, in the layout, waits for the drawn core.
