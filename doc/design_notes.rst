@@ -70,7 +70,7 @@ Gear integration at the kit's reltol of 1e-4 made each RF bench take five to eig
 LP gain short at ss_hot
 -----------------------
 
-lp_pae at ss_hot could not reach 10 dBm: with +12 dBm available the LP output was 7.1 dBm, and the first input search, without a bracket, ran the input to absurd levels. The class-AB LP slice on 1.08 V at 105 C gives its cell too little swing. The search now stays within a bracket of -15 to +12 dBm and steps at most 6 dB, and a search that ends away from 10.0 dBm prints an efficiency of -100%. The circuit is not fixed, and lp_pae stays on the pending list (7.94% at ss_cold as well).
+lp_pae at ss_hot could not reach 10 dBm: with +12 dBm available the LP output was 7.1 dBm, and the first input search, without a bracket, ran the input to absurd levels. The class-AB LP slice on 1.08 V at 105 C gives its cell too little swing. The search now stays within a bracket of -15 to +12 dBm and steps at most 6 dB, and a search that ends away from 10.0 dBm prints an efficiency of -100%. The circuit is not fixed, and lp_pae stays on the pending list. At ss_cold the LP output saturates near 9.9 dBm, so the search cannot settle on 10.0 dBm there either (an earlier, unbracketed search had stopped at 9.95 dBm and 7.94%).
 
 Calibration bench windows
 -------------------------

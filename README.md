@@ -13,14 +13,14 @@ jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG1
 
 ## Results
 
-Every figure below is from a `signoff sim` run, made while the design stood as committed, of the named bench at the named corner, on schematic netlists of every block (no block is drawn yet), with the logic co-simulated where the bench runs it. The model figures come from the envelope model. Rows that are not met stand in `signoff/pending` with their best figure. The chip bench was run at tt only outside the sign-off run, and the model at tt only; `signoff run` writes every corner into `spec/table.md`. The LP output of the chip bench (8.6 dBm at tt) is printed for information and has no row.
+Every figure below is from a `signoff sim` run, made while the design stood as committed, of the named bench at the named corner, on schematic netlists of every block (no block is drawn yet), with the logic co-simulated where the bench runs it. The model figures come from the envelope model. Rows that are not met stand in `signoff/pending` with their best figure. The chip, model and lp_pae figures at every corner are from the whole `signoff run` of CI on a clean clone. The LP output of the chip bench (8.6 dBm at tt) is printed for information and has no row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, view |
 |---|---|---|---|---|---|---|
-| main_tt, main: HP output at 0 dBm available, whole macro from EN | 14 dBm min | 14.43 dBm | see sign-off | see sign-off | see sign-off | chip, schematic |
+| main_tt, main: HP output at 0 dBm available, whole macro from EN | 14 dBm min | 14.43 dBm | 10.14 dBm | 12.84 dBm | 17.12 dBm | chip, schematic |
 | HP output at 0 dBm available | (information) | 14.55 dBm | 10.58 dBm | 13.22 dBm | 17.08 dBm | hp_pae, schematic |
 | hp_pae | 25% min | 19.7% | 11.4% | 18.8% | 25.4% | hp_pae, schematic |
-| lp_pae at 10 dBm output | 8% min (12% stretch) | 12.35% | 10 dBm not reached (7.1 dBm at +12 dBm in) | 7.94% | 11.87% | lp_pae, schematic |
+| lp_pae at 10 dBm output | 8% min (12% stretch) | 11.80% | 10 dBm not reached (7.1 dBm at +12 dBm in) | 10 dBm not reached (saturates near 9.9 dBm) | 11.58% | lp_pae, schematic |
 | iq_hp after calibration | 14.72 to 17.28 mA | 16.14 mA | 16.28 mA | 15.82 mA | 15.73 mA | cal, schematic |
 | iq_hp_mismatch, iq_lp_mismatch, 20 seeds at tt | 14.72 to 17.28 mA, 3.68 to 4.32 mA | 15.49 to 16.60 mA, 3.86 to 4.15 mA | | | | cal, schematic |
 | iq_lp after calibration | 3.68 to 4.32 mA | 3.97 mA | 4.10 mA | 4.06 mA | 3.99 mA | cal, schematic |
@@ -32,7 +32,7 @@ Every figure below is from a `signoff sim` run, made while the design stood as c
 | hp_delta, lp_delta (largest abs Delta) | 1 max | 0.35, 0.36 | 0.36, 0.36 | 0.35, 0.37 | 0.34, 0.37 | stability, schematic |
 | stress_lv at 2.0 V and 1.32 V | 1.5 V max | 1.98 V | 1.74 V | 1.96 V | 2.18 V | stress, schematic |
 | stress_hv at 2.0 V and 1.32 V | 3.0 V max | 2.11 V | 2.05 V | 2.29 V | 2.10 V | stress, schematic |
-| hp_p1db | 14 dBm min | 11.97 dBm | not run | not run | not run | model |
+| hp_p1db | 14 dBm min | 11.97 dBm | 8.99 dBm | no value (trim failed) | 13.85 dBm | model |
 | model_agreement | 0.5 dB max | 0.40 dB | | | | model against schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic (Icarus) |
 | flow_routed, slack slow and fast, derate | 0, 0 ns min, 5% | 0, 0.438 ns, 0.155 ns, 5% | | | | flow (OpenROAD) |
@@ -99,6 +99,8 @@ Each figure is the time of one `signoff sim` run of the bench at tt on this proj
 | model | 8 to 17 min | trim, two block ramps, the transistor reference, the fit and the Icarus model |
 | logic | under 1 s | Icarus testbench and reset test |
 | flow | 1.6 min | the stock OpenROAD flow on the calibration logic |
+
+The whole `.ci/run` on a clean clone took 61 minutes of wall time on 8 cores, against the 30 minutes aimed at: the spec check took 2259 s and the three planted faults 896 s. The chip bench, about 27 minutes a corner, sets the length.
 
 ## Planted faults
 
