@@ -12,9 +12,13 @@ xdriver RFIN_P RFIN_N IREF HP_ON LP_ON hpin_p hpin_n lpin_p lpin_n V12 VSS drive
 xdac_hp V12 VSS IREF CODE_HP5 CODE_HP4 CODE_HP3 CODE_HP2 CODE_HP1 CODE_HP0 HALF_HP vb_hp bias_dac
 xdac_lp V12 VSS IREF CODE_LP5 CODE_LP4 CODE_LP3 CODE_LP2 CODE_LP1 CODE_LP0 HALF_LP vb_lp bias_dac
 
-* cascode cells and replicas
-xcore VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp HP_OFF LP_OFF HOLD_HP HOLD_LP
-+ tap_hp_p tap_hp_n tap_lp_p tap_lp_n repd pa_core
+* cascode cells, switches and replicas
+xcore VSS tap_hp_p tap_hp_n tap_lp_p tap_lp_n vcg ghp_p ghp_n glp_p glp_n
++ xhp_p xhp_n xlp_p xlp_n HP_OFF LP_OFF vb_hp vb_lp vcgrhp vcgrlp HOLD_HP HOLD_LP repd xrhp xrlp pa_core
+
+* coupling, gate bias feeds, bleeds and cascode gate feed
+xfeed VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
++ xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp pa_feed
 
 * replica current against IREF
 xsense VPA V12 VSS repd IREF SENSE_ON STROBE CMP sense

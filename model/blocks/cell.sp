@@ -11,8 +11,10 @@ VBLP vb_lp 0 0
 VLPP lpin_p 0 0
 VLPN lpin_n 0 0
 
-xcore vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp hp_off lp_off hold hold
-+ tap_hp_p tap_hp_n tap_lp_p tap_lp_n repd pa_core
+xcore 0 tap_hp_p tap_hp_n tap_lp_p tap_lp_n vcg ghp_p ghp_n glp_p glp_n
++ xhp_p xhp_n xlp_p xlp_n hp_off lp_off vb_hp vb_lp vcgrhp vcgrlp hold hold repd xrhp xrlp pa_core
+xfeed vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
++ xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp pa_feed
 xtransformer rfout_p rfout_n tap_hp_p tap_hp_n tap_lp_p tap_lp_n vpa 0 autotransformer
 
 BGP srcp 0 V = vin_dc + v(envelope)*sin(2*pi*frf*time)
@@ -27,7 +29,7 @@ set noaskquit
 tran 20p $&tstop
 
 * fundamental by a Fourier sum over whole cycles of each window
-let vgate = v(xcore.ghp_p) - v(xcore.ghp_n)
+let vgate = v(ghp_p) - v(ghp_n)
 let gate_cos = vgate*cos(2*pi*frf*time)
 let gate_sin = vgate*sin(2*pi*frf*time)
 let pload = (v(rfout_p) - v(rfout_n))^2/50
