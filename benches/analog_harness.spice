@@ -35,3 +35,6 @@ VLH clh 0 {v12*(1-mode)*lhalf}
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref
 + hp_on hp_off lp_on lp_off hold_hp hold_lp sense_on strobe
 + ch5 ch4 ch3 ch2 ch1 ch0 chh cl5 cl4 cl3 cl2 cl1 cl0 clh cmp jactap_analog
+
+* iq_probe comes from benches/lib/iq_probe.spice, included by the deck
+xiq xdut.xtransformer.ctap xdut.xtransformer.n3 xdut.xtransformer.n4 xdut.xtransformer.wtap_hp_p iq iq_probe

@@ -1,6 +1,7 @@
 chip: jactap from enable, both calibrations by the logic, then high-power and low-power bursts
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/spice/jactap.spice
+.include $ROOT/benches/lib/rf_source.spice
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
 
 * trapezoidal steps keep the 1.8 GHz swing undamped and run several times faster than gear; the step is left
@@ -19,14 +20,11 @@ RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
 
-* 0 dBm available from 50 ohm a side, in one burst 0.6 us after READY and one 0.5 us after the low-power cell
-* comes on, so that the gate bias networks have settled from their code steps; the envelope is a pwl source
-* so that the solver places breakpoints at each burst
-VENV env 0 PWL(0 0 16.2u 0 16.205u 1 16.6u 1 16.605u 0 19.1u 0 19.105u 1 19.5u 1)
-BRFP srcp 0 V = 0.4472*v(env)*sin(2*pi*1.8e9*time)
-BRFN srcn 0 V = -0.4472*v(env)*sin(2*pi*1.8e9*time)
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+* 0 dBm available, in one burst 0.6 us after READY and one 0.5 us after the low-power cell comes on, so that
+* the gate bias networks have settled from their code steps; the envelope is a pwl source so that the solver
+* places breakpoints at each burst
+VEMF emf 0 PWL(0 0 16.2u 0 16.205u 0.3162 16.6u 0.3162 16.605u 0 19.1u 0 19.105u 0.3162 19.5u 0.3162)
+xsource emf rfin_p rfin_n rf_source
 RL rfout_p rfout_n 50
 
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap

@@ -1,6 +1,8 @@
 hp_pae: high-power mode at 0 dBm available, codes from a dc trim search
 .include $ROOT/spice/jactap_analog.spice
 
+.include $ROOT/benches/lib/iq_probe.spice
+.include $ROOT/benches/lib/rf_source.spice
 .include $ROOT/benches/analog_harness.spice
 
 * trapezoidal steps of at most 20 ps keep the 1.8 GHz swing undamped and run several times faster than gear
@@ -8,11 +10,8 @@ hp_pae: high-power mode at 0 dBm available, codes from a dc trim search
 
 .param arf=0 frf=1.8e9
 
-* 50 ohm a side, so 0 dBm available is 0.447 V of source voltage a side
-VRFP srcp 0 SIN(0 {arf} {frf})
-VRFN srcn 0 SIN(0 {-arf} {frf})
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+VEMF emf 0 {arf}
+xsource emf rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
 
 .control
@@ -27,7 +26,7 @@ while bit ge 1
   alterparam chp = $&trial
   reset
   op
-  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(xdut.xtransformer.n4) - v(xdut.tap_hp_p))/2.74
+  let iq = v(iq)
   if iq lt 16m
     let code = trial
   end
@@ -35,7 +34,7 @@ while bit ge 1
 end
 alterparam chp = $&code
 alterparam hhalf = 1
-alterparam arf = 0.4472
+alterparam arf = 0.3162
 reset
 echo "code_hp = $&code"
 

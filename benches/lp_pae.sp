@@ -1,5 +1,7 @@
 lp_pae: low-power mode with the input searched for 10.0 dBm output, codes from a dc trim search
 .include $ROOT/spice/jactap_analog.spice
+.include $ROOT/benches/lib/iq_probe.spice
+.include $ROOT/benches/lib/rf_source.spice
 .include $ROOT/benches/analog_harness.spice
 
 * trapezoidal steps of at most 20 ps keep the 1.8 GHz swing nearly undamped and run several times faster than gear;
@@ -8,11 +10,9 @@ lp_pae: low-power mode with the input searched for 10.0 dBm output, codes from a
 
 .param arf=0 frf=1.8e9
 
-* 50 ohm a side, so the source amplitude a side is sqrt(0.2 V^2 x available power in mW)
-VRFP srcp 0 SIN(0 {arf} {frf})
-VRFN srcn 0 SIN(0 {-arf} {frf})
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+* 25 ohm a side, so the open-circuit amplitude a side is sqrt(0.1 V^2 x available power in mW)
+VEMF emf 0 {arf}
+xsource emf rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
 
 .control
@@ -40,7 +40,7 @@ while bit ge 1
   alterparam clp = $&trial
   reset
   op
-  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(xdut.xtransformer.n4) - v(xdut.tap_hp_p))/2.74
+  let iq = v(iq)
   if iq lt 4m
     let code = trial
   end
@@ -52,7 +52,7 @@ echo "code_lp = $&code"
 
 * secant search on the input power inside a bracket, bounded by count and by the input range
 while pass lt 8
-  let vsrc = sqrt(0.2*10^(pin/10))
+  let vsrc = sqrt(0.1*10^(pin/10))
   alterparam arf = $&vsrc
   reset
   tran 20p 450n 300n 20p

@@ -1,5 +1,6 @@
 stability: differential s-parameters and a common-mode step in each mode
 .include $ROOT/spice/jactap_analog.spice
+.include $ROOT/benches/lib/iq_probe.spice
 .include $ROOT/benches/analog_harness.spice
 
 * trapezoidal steps of at most 20 ps keep the 1.8 GHz swing undamped and run several times faster than gear
@@ -58,7 +59,7 @@ foreach cell 1 0
     end
     reset
     op
-    let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(xdut.xtransformer.n4) - v(xdut.tap_hp_p))/2.74
+    let iq = v(iq)
     if iq lt target
       let code = trial
     end

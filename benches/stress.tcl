@@ -72,6 +72,8 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
 }
 set analog [file join $root spice jactap_analog.spice]
 set harness [file join $root benches analog_harness.spice]
+set probe [file join $root benches lib iq_probe.spice]
+set source [file join $root benches lib rf_source.spice]
 
 if {[catch {
     set library [dict create]
@@ -95,15 +97,15 @@ if {!$lv_count || !$hv_count} {
 
 # deck
 set nets [stress::nets $devices]
-set probes [concat $nets {vpa v12 xdut.tap_hp_p xdut.xtransformer.n3 xdut.xtransformer.n4}]
+set probes [concat $nets {vpa v12 iq}]
 set probes [lsort -unique $probes]
 set vectors {}
 foreach net $probes {
     lappend vectors "v($net)"
 }
 
-# +6 dBm available from 50 ohm a side is 0.892 V of source voltage a side
-set amplitude 0.8923
+# +6 dBm available is 0.631 V open-circuit a side behind 25 ohm
+set amplitude 0.6310
 
 set states {
     hp_6dbm {from 100e-9 stop 400e-9}
@@ -127,13 +129,13 @@ foreach path $leaves {
     puts $channel ".include $path"
 }
 puts $channel ".include $analog"
+puts $channel ".include $probe"
+puts $channel ".include $source"
 puts $channel ".include $harness"
 puts $channel {
 .param arf=0 frf=1.8e9
-VRFP srcp 0 SIN(0 {arf} {frf})
-VRFN srcn 0 SIN(0 {-arf} {frf})
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+VEMF emf 0 {arf}
+xsource emf rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
 }
 foreach {a b c d e f} $vectors {
@@ -163,7 +165,7 @@ while bit >= 1
   alterparam $param = \$&trial
   reset
   op
-  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(xdut.xtransformer.n4) - v(xdut.tap_hp_p))/2.74
+  let iq = v(iq)
   if iq < $target
     let code = trial
   end
@@ -243,21 +245,16 @@ foreach {state settings} $states {
     }
 
 
-    # centre tap current over the window, through the two 2.74 ohm sections
+    # centre tap current over the window
     set names [dict get $table names]
-    set columns {}
-    foreach net {vpa xdut.xtransformer.n3 xdut.xtransformer.n4 xdut.tap_hp_p} {
-        lappend columns [lsearch -exact $names $net]
-    }
-    lassign $columns vpa_column n3_column n4_column tap_column
+    set vpa_column [lsearch -exact $names vpa]
+    set iq_column [lsearch -exact $names iq]
     set sum 0.0
     set count 0
     foreach row [dict get $table rows] {
         if {[lindex $row 0] >= [dict get $settings from]} {
             set vpa [lindex $row $vpa_column]
-            set n_side [expr {$vpa - [lindex $row $n3_column]}]
-            set p_side [expr {[lindex $row $n4_column] - [lindex $row $tap_column]}]
-            set sum [expr {$sum + ($n_side + $p_side) / 2.74}]
+            set sum [expr {$sum + [lindex $row $iq_column]}]
             incr count
         }
     }

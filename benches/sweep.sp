@@ -1,5 +1,7 @@
 sweep: high-power input ramped from -12 to +10 dBm available in 1 dB steps, codes from a dc trim search
 .include $ROOT/spice/jactap_analog.spice
+.include $ROOT/benches/lib/iq_probe.spice
+.include $ROOT/benches/lib/rf_source.spice
 .include $ROOT/benches/analog_harness.spice
 
 * trapezoidal steps of at most 20 ps keep the 1.8 GHz swing undamped and run several times faster than gear
@@ -7,10 +9,8 @@ sweep: high-power input ramped from -12 to +10 dBm available in 1 dB steps, code
 
 * a longer first step settles the bias networks, then each 1 dB step is held 150 ns
 .param tfirst=300n thold=150n
-BRFP srcp 0 V = sqrt(0.2*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10)) * sin(2*pi*1.8e9*time)
-BRFN srcn 0 V = -sqrt(0.2*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10)) * sin(2*pi*1.8e9*time)
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+BEMF emf 0 V = sqrt(0.1*pwr(10, (-12 + min(22, max(0, floor((time - tfirst)/thold + 1))))/10))
+xsource emf rfin_p rfin_n rf_source
 RL rfout_p rfout_n 50
 
 .control
@@ -25,7 +25,7 @@ while bit ge 1
   alterparam chp = $&trial
   reset
   op
-  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(xdut.xtransformer.n4) - v(xdut.tap_hp_p))/2.74
+  let iq = v(iq)
   if iq lt 16m
     let code = trial
   end

@@ -76,3 +76,75 @@ Calibration bench windows
 -------------------------
 
 The calibration bench first took its LP window from the time the LP cell came on. With the comparator inputs swapped the search ends on a rail, ERR rises, the LP cell never comes on and the bench gave no figure at all. The windows are now fixed in time (17.6 us and 22.1 us), so a run whose cells stay off reports their currents near zero.
+
+High-power driver slice re-centred in class AB
+----------------------------------------------
+
+The first HP slice (260 um a side into 38 ohm, biased from an IREF mirror) rested at 0.305 V with a 0.10 V trough at 0 dBm available and drew 49 mW (hp_pae, tt, schematic). Its gate load is almost purely capacitive. The fundamental at the slice output in that run was 0.293 V against 10.2 mA, about 3.1 pF, and a resistor pull-up into such a load needs an average current of at least the peak capacitor current (A/X) for a sinusoidal output, about 11 mA a side at today's swing. A slice near 20 mW therefore has to run in class AB with an output that is not sinusoidal.
+
+The attempt made the slice 320 um a side into about 70 ohm, biased from a replica of itself: a 13.33 um diode under a 2 x 17 um rppd from the slice's own supply. The idle output then follows V12 and the rppd corner, and it is set at about 0.74 V so that it falls to near mid-rail under drive. The drain characteristic of the 320 um device at a gate of 0.75 V leaves the extrapolated saturation line at about 0.2 V, which is taken as the trough limit.
+
+Runs of the slice into a lumped gate load (20 pF cmim, 1800 um sg13_lv_nmos and 1.5 pF, calibrated to within 0.01 V of the first slice's gate swing in hp_pae at tt) at 0 dBm available:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Corner
+     - Idle output
+     - Trough
+     - Gate swing, peak
+     - Power at 0 dBm
+   * - first cut
+     - tt
+     - 0.305 V
+     - 0.11 V
+     - 0.254 V
+     - 49.0 mW
+   * - first cut
+     - ss_hot
+     - 0.233 V
+     - 0.10 V
+     - 0.210 V
+     - 36.8 mW
+   * - 320 um, 56 ohm
+     - tt
+     - 0.740 V
+     - 0.21 V
+     - 0.295 V
+     - 25.9 mW
+   * - 320 um, 70 ohm
+     - tt
+     - 0.756 V
+     - 0.21 V
+     - 0.271 V
+     - 21.1 mW
+   * - 320 um, 70 ohm
+     - ss_hot
+     - 0.715 V
+     - 0.23 V
+     - 0.232 V
+     - 14.8 mW
+
+In the whole HP chain the 70 ohm slice lost output although its gate swing rose. hp_pae at tt gave 12.63 dBm and 17.8% (97.1 mW) against 14.55 dBm and 19.7% (139.7 mW) with the first slice, and a run of the same deck at ss_hot gave 8.21 dBm against 10.58 dBm. In the tt run the slice output carried 0.306 V at the fundamental (0.293 V before), its trough was 0.147 V, its average fell from 0.756 V at idle to 0.557 V under drive, and the HP gate swung 0.308 V peak (0.253 V before). The gate swing is therefore not the figure that sets the HP output. Two things were found in the same pair of runs, measured at the HP gate over 400 to 500 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Gate average
+     - Above average
+     - Below average
+     - Second harmonic
+   * - first cut
+     - 0.457 V
+     - 0.264 V
+     - 0.241 V
+     - 0.046 V
+   * - 320 um, 70 ohm
+     - 0.425 V
+     - 0.240 V
+     - 0.376 V
+     - 0.095 V
+
+The class-AB slice's output falls by 0.2 V under drive, and that step reaches the HP gate through the coupling capacitor and recovers only through the 5 kohm gate feed, so the HP gate sits 32 mV lower than in the first cut (whose output rose by 0.07 V under drive). The slice also pulls down hard and recharges through its resistor, so its waveform is bottom-heavy and the positive excursion that drives the HP cell is 24 mV smaller. A slice for this cell must keep its output average fixed under drive and give a sharp positive peak. The attempt was not kept, the first slice stands, and its power and trough stay open.

@@ -10,7 +10,7 @@ module jactap_model #(
     parameter real CELL_SATURATION = 2.3,
     parameter real CELL_SMOOTHNESS = 2.5,
     parameter real LOAD_OHM = 50.0,
-    parameter real SOURCE_OHM = 50.0
+    parameter real SOURCE_OHM = 25.0
 ) (
     input  real pin_dbm,
     output real vgate,

@@ -21,7 +21,7 @@ proc setting {name} {
 }
 
 proc source_amplitude {pin} {
-    expr {sqrt(0.2 * pow(10.0, $pin / 10.0))}
+    expr {sqrt(0.1 * pow(10.0, $pin / 10.0))}
 }
 
 # top deck: kit header, leaf cells, the levels above them, then a block body
@@ -108,7 +108,7 @@ proc main {} {
         file copy [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $spiceinit
     }
     cd $dir
-    set levels [list [file join spice jactap_analog.spice] [file join benches analog_harness.spice]]
+    set levels [list [file join spice jactap_analog.spice] [file join benches lib iq_probe.spice] [file join benches lib rf_source.spice] [file join benches analog_harness.spice]]
 
     # gate bias of the HP cell from the dc trim search
     write_deck trim "model block: dc trim search of the HP code" {} trim.sp $levels
@@ -121,7 +121,7 @@ proc main {} {
         lappend amplitudes [source_amplitude $pin]
     }
     set lines [concat [list ".param vb=$vb frf=$frequency"] [envelope_lines $amplitudes]]
-    write_deck driver "model block: HP slice into the HP cell" $lines driver.sp
+    write_deck driver "model block: HP slice into the HP cell" $lines driver.sp [list [file join benches lib rf_source.spice]]
     set driver_steps [fit::read_steps [simulate driver] [llength $amplitudes]]
     set gates {}
     set rows {}

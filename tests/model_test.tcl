@@ -105,7 +105,7 @@ if {[catch {
 } else {
     foreach index {0 48 88} {
         set pin [lindex $pins $index]
-        set gate [fit::amam $driver [expr {sqrt(0.2 * pow(10.0, $pin / 10.0))}]]
+        set gate [fit::amam $driver [expr {sqrt(0.1 * pow(10.0, $pin / 10.0))}]]
         set out [fit::amam $cell $gate]
         set expected [expr {10.0 * log10($out * $out / 100.0 / 1e-3)}]
         check "model at $pin dBm" [near [lindex $pouts $index] $expected 1e-4]

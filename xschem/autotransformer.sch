@@ -21,38 +21,38 @@ C {lab_pin.sym} 0 -30 0 0 {name=p11 lab=OUT_N}
 C {lab_pin.sym} 0 30 0 0 {name=p12 lab=n1}
 C {res.sym} 60 0 0 0 {name=R1 value=5.17m m=1}
 C {lab_pin.sym} 60 -30 0 1 {name=p13 lab=n1}
-C {lab_pin.sym} 60 30 0 1 {name=p14 lab=TAP_LP_N}
+C {lab_pin.sym} 60 30 0 1 {name=p14 lab=WTAP_LP_N}
 T {tertiary, 1 turn} 100 0 0 0 0.3 0.3 {}
 C {ind.sym} 0 120 0 0 {name=L2 value=4.57p m=1}
-C {lab_pin.sym} 0 90 0 0 {name=p21 lab=TAP_LP_N}
+C {lab_pin.sym} 0 90 0 0 {name=p21 lab=WTAP_LP_N}
 C {lab_pin.sym} 0 150 0 0 {name=p22 lab=n2}
 C {res.sym} 60 120 0 0 {name=R2 value=5.17m m=1}
 C {lab_pin.sym} 60 90 0 1 {name=p23 lab=n2}
-C {lab_pin.sym} 60 150 0 1 {name=p24 lab=TAP_HP_N}
+C {lab_pin.sym} 60 150 0 1 {name=p24 lab=WTAP_HP_N}
 T {secondary, 1 turn} 100 120 0 0 0.3 0.3 {}
 C {ind.sym} 0 240 0 0 {name=L3 value=2.42n m=1}
-C {lab_pin.sym} 0 210 0 0 {name=p31 lab=TAP_HP_N}
+C {lab_pin.sym} 0 210 0 0 {name=p31 lab=WTAP_HP_N}
 C {lab_pin.sym} 0 270 0 0 {name=p32 lab=n3}
 C {res.sym} 60 240 0 0 {name=R3 value=2.74 m=1}
 C {lab_pin.sym} 60 210 0 1 {name=p33 lab=n3}
-C {lab_pin.sym} 60 270 0 1 {name=p34 lab=VPA}
+C {lab_pin.sym} 60 270 0 1 {name=p34 lab=CTAP}
 T {primary, 23 turns} 100 240 0 0 0.3 0.3 {}
 C {ind.sym} 0 360 0 0 {name=L4 value=2.42n m=1}
-C {lab_pin.sym} 0 330 0 0 {name=p41 lab=VPA}
+C {lab_pin.sym} 0 330 0 0 {name=p41 lab=CTAP}
 C {lab_pin.sym} 0 390 0 0 {name=p42 lab=n4}
 C {res.sym} 60 360 0 0 {name=R4 value=2.74 m=1}
 C {lab_pin.sym} 60 330 0 1 {name=p43 lab=n4}
-C {lab_pin.sym} 60 390 0 1 {name=p44 lab=TAP_HP_P}
+C {lab_pin.sym} 60 390 0 1 {name=p44 lab=WTAP_HP_P}
 T {primary, 23 turns} 100 360 0 0 0.3 0.3 {}
 C {ind.sym} 0 480 0 0 {name=L5 value=4.57p m=1}
-C {lab_pin.sym} 0 450 0 0 {name=p51 lab=TAP_HP_P}
+C {lab_pin.sym} 0 450 0 0 {name=p51 lab=WTAP_HP_P}
 C {lab_pin.sym} 0 510 0 0 {name=p52 lab=n5}
 C {res.sym} 60 480 0 0 {name=R5 value=5.17m m=1}
 C {lab_pin.sym} 60 450 0 1 {name=p53 lab=n5}
-C {lab_pin.sym} 60 510 0 1 {name=p54 lab=TAP_LP_P}
+C {lab_pin.sym} 60 510 0 1 {name=p54 lab=WTAP_LP_P}
 T {secondary, 1 turn} 100 480 0 0 0.3 0.3 {}
 C {ind.sym} 0 600 0 0 {name=L6 value=4.57p m=1}
-C {lab_pin.sym} 0 570 0 0 {name=p61 lab=TAP_LP_P}
+C {lab_pin.sym} 0 570 0 0 {name=p61 lab=WTAP_LP_P}
 C {lab_pin.sym} 0 630 0 0 {name=p62 lab=n6}
 C {res.sym} 60 600 0 0 {name=R6 value=5.17m m=1}
 C {lab_pin.sym} 60 570 0 1 {name=p63 lab=n6}
@@ -81,3 +81,39 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1
 C {lab_pin.sym} 800 -30 0 1 {name=p73 lab=OUT_N}
 C {lab_pin.sym} 800 30 0 1 {name=p74 lab=VSS}
 T {0.6 pF a side tunes out the winding with both cells' drain capacitance at the taps} 700 60 0 0 0.3 0.3 {}
+T {wire loads} 0 720 0 0 0.4 0.4 {}
+C {res.sym} 0 800 0 0 {name=RW1 value=0.1 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=pw1a lab=TAP_HP_P}
+C {lab_pin.sym} 0 830 0 0 {name=pw1b lab=wl1}
+C {ind.sym} 100 800 0 0 {name=LW1 value=0.15n m=1}
+C {lab_pin.sym} 100 770 0 1 {name=pw1c lab=wl1}
+C {lab_pin.sym} 100 830 0 1 {name=pw1d lab=WTAP_HP_P}
+T {150 um of TopMetal2, 10 um wide, from the core edge to the winding: 0.1 ohm, 0.15 nH} 160 800 0 0 0.3 0.3 {}
+C {res.sym} 0 920 0 0 {name=RW2 value=0.1 m=1}
+C {lab_pin.sym} 0 890 0 0 {name=pw2a lab=TAP_HP_N}
+C {lab_pin.sym} 0 950 0 0 {name=pw2b lab=wl2}
+C {ind.sym} 100 920 0 0 {name=LW2 value=0.15n m=1}
+C {lab_pin.sym} 100 890 0 1 {name=pw2c lab=wl2}
+C {lab_pin.sym} 100 950 0 1 {name=pw2d lab=WTAP_HP_N}
+T {as the other hp tap line} 160 920 0 0 0.3 0.3 {}
+C {res.sym} 0 1040 0 0 {name=RW3 value=0.15 m=1}
+C {lab_pin.sym} 0 1010 0 0 {name=pw3a lab=TAP_LP_P}
+C {lab_pin.sym} 0 1070 0 0 {name=pw3b lab=wl3}
+C {ind.sym} 100 1040 0 0 {name=LW3 value=0.2n m=1}
+C {lab_pin.sym} 100 1010 0 1 {name=pw3c lab=wl3}
+C {lab_pin.sym} 100 1070 0 1 {name=pw3d lab=WTAP_LP_P}
+T {200 um of TopMetal2, 10 um wide, to the lp taps} 160 1040 0 0 0.3 0.3 {}
+C {res.sym} 0 1160 0 0 {name=RW4 value=0.15 m=1}
+C {lab_pin.sym} 0 1130 0 0 {name=pw4a lab=TAP_LP_N}
+C {lab_pin.sym} 0 1190 0 0 {name=pw4b lab=wl4}
+C {ind.sym} 100 1160 0 0 {name=LW4 value=0.2n m=1}
+C {lab_pin.sym} 100 1130 0 1 {name=pw4c lab=wl4}
+C {lab_pin.sym} 100 1190 0 1 {name=pw4d lab=WTAP_LP_N}
+T {as the other lp tap line} 160 1160 0 0 0.3 0.3 {}
+C {res.sym} 0 1280 0 0 {name=RW5 value=0.05 m=1}
+C {lab_pin.sym} 0 1250 0 0 {name=pw5a lab=VPA}
+C {lab_pin.sym} 0 1310 0 0 {name=pw5b lab=wl5}
+C {ind.sym} 100 1280 0 0 {name=LW5 value=0.1n m=1}
+C {lab_pin.sym} 100 1250 0 1 {name=pw5c lab=wl5}
+C {lab_pin.sym} 100 1310 0 1 {name=pw5d lab=CTAP}
+T {supply strap to the centre tap, 200 um by 30 um of TopMetal2} 160 1280 0 0 0.3 0.3 {}

@@ -69,8 +69,9 @@ C {lab_pin.sym} 900 350 0 1 {name=l68 lab=GLP_N}
 C {sg13g2_pr/rppd.sym} 1300 -400 0 0 {name=RCG w=1e-6 l=7.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -430 0 1 {name=l81 lab=VPA}
 C {lab_pin.sym} 1300 -370 0 1 {name=l82 lab=VCG}
-T {2 kohm with 4 pF: the shared gate node is a virtual ground for the differential signal, so this only damps the common mode} 1340 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CCG model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {2 kohm from VPA: the gates draw no current, so the node rests at VPA} 1340 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=CCG[1:0] model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+T {2 x 20 pF, 1.1 ohm at 3.6 GHz: both drains' second harmonic meets here, and 4 pF let the node swing 0.27 V} 1340 -300 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1300 -330 0 1 {name=l83 lab=VCG}
 C {lab_pin.sym} 1300 -270 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RBLRHP w=0.5e-6 l=176e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -87,3 +88,38 @@ C {lab_pin.sym} 1600 330 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1600 100 0 0 {name=RFRLP w=0.5e-6 l=34e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 70 0 1 {name=l111 lab=VPA}
 C {lab_pin.sym} 1600 130 0 1 {name=l112 lab=VCGRLP}
+T {wire loads} 0 520 0 0 0.4 0.4 {}
+C {capa.sym} 0 600 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 570 0 0 {name=lw1a lab=GHP_P}
+C {lab_pin.sym} 0 630 0 0 {name=lw1b lab=VSS}
+T {gate bus along a 1800 um array and its feed, about 300 um of Metal2} 40 600 0 0 0.25 0.25 {}
+C {capa.sym} 0 700 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 670 0 0 {name=lw2a lab=GHP_N}
+C {lab_pin.sym} 0 730 0 0 {name=lw2b lab=VSS}
+C {capa.sym} 0 800 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 770 0 0 {name=lw3a lab=GLP_P}
+C {lab_pin.sym} 0 830 0 0 {name=lw3b lab=VSS}
+T {gate bus of a 440 um array} 40 800 0 0 0.25 0.25 {}
+C {capa.sym} 0 900 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 870 0 0 {name=lw4a lab=GLP_N}
+C {lab_pin.sym} 0 930 0 0 {name=lw4b lab=VSS}
+C {capa.sym} 0 1000 0 0 {name=CW5 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 970 0 0 {name=lw5a lab=HPIN_P}
+C {lab_pin.sym} 0 1030 0 0 {name=lw5b lab=VSS}
+T {slice output line to the coupling capacitor, about 150 um} 40 1000 0 0 0.25 0.25 {}
+C {capa.sym} 0 1100 0 0 {name=CW6 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1070 0 0 {name=lw6a lab=HPIN_N}
+C {lab_pin.sym} 0 1130 0 0 {name=lw6b lab=VSS}
+C {capa.sym} 0 1200 0 0 {name=CW7 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1170 0 0 {name=lw7a lab=LPIN_P}
+C {lab_pin.sym} 0 1230 0 0 {name=lw7b lab=VSS}
+C {capa.sym} 0 1300 0 0 {name=CW8 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1270 0 0 {name=lw8a lab=LPIN_N}
+C {lab_pin.sym} 0 1330 0 0 {name=lw8b lab=VSS}
+C {capa.sym} 0 1400 0 0 {name=CW9 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1370 0 0 {name=lw9a lab=VB_HP}
+C {lab_pin.sym} 0 1430 0 0 {name=lw9b lab=VSS}
+T {bias line from the dac to the feed resistors and the replica} 40 1400 0 0 0.25 0.25 {}
+C {capa.sym} 0 1500 0 0 {name=CW10 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1470 0 0 {name=lw10a lab=VB_LP}
+C {lab_pin.sym} 0 1530 0 0 {name=lw10b lab=VSS}

@@ -20,11 +20,8 @@ xfeed vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
 + xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp pa_feed
 xtransformer rfout_p rfout_n tap_hp_p tap_hp_n tap_lp_p tap_lp_n vpa 0 autotransformer
 
-* source amplitude a side from the stepped envelope, 50 ohm a side
-BRFP srcp 0 V = v(envelope)*sin(2*pi*frf*time)
-BRFN srcn 0 V = -v(envelope)*sin(2*pi*frf*time)
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+* open-circuit amplitude a side from the stepped envelope
+xsource envelope rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
 
 .control

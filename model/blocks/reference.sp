@@ -2,11 +2,8 @@
 
 .param arf=0 frf=1.8e9
 
-* 50 ohm a side, so 0 dBm available is 0.447 V of source voltage a side
-VRFP srcp 0 SIN(0 {arf} {frf})
-VRFN srcn 0 SIN(0 {-arf} {frf})
-RSP srcp rfin_p 50
-RSN srcn rfin_n 50
+VEMF emf 0 {arf}
+xsource emf rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
 
 .control
@@ -21,7 +18,7 @@ while bit >= 1
   alterparam chp = $&trial
   reset
   op
-  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(vpa) - v(xdut.xtransformer.n4))/2.74
+  let iq = v(iq)
   if iq < 16m
     let code = trial
   end
@@ -29,7 +26,7 @@ while bit >= 1
 end
 alterparam chp = $&code
 alterparam hhalf = 1
-alterparam arf = 0.4472
+alterparam arf = 0.3162
 reset
 
 tran 20p 500n 300n

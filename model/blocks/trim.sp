@@ -1,8 +1,8 @@
 * dc trim search of the HP code, as the transistor benches make it
 * the centre tap carries both cells' drain current
 
-RSP 0 rfin_p 50
-RSN 0 rfin_n 50
+RSP 0 rfin_p 25
+RSN 0 rfin_n 25
 RL rfout_p rfout_n 50
 
 .control
@@ -15,7 +15,7 @@ while bit >= 1
   alterparam chp = $&trial
   reset
   op
-  let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(vpa) - v(xdut.xtransformer.n4))/2.74
+  let iq = v(iq)
   if iq < 16m
     let code = trial
   end
@@ -25,7 +25,7 @@ alterparam chp = $&code
 alterparam hhalf = 1
 reset
 op
-let iq = (v(vpa) - v(xdut.xtransformer.n3))/2.74 + (v(vpa) - v(xdut.xtransformer.n4))/2.74
+let iq = v(iq)
 let vb = v(xdut.vb_hp)
 let vin_dc = (v(xdut.hpin_p) + v(xdut.hpin_n))/2
 echo "trim $&code $&iq $&vb $&vin_dc"
