@@ -48,8 +48,25 @@ let pavail = 1m
 let pout_dbm = 10*log10(pout/1m)
 let pae_pct = 100*(pout - pavail)/pdc
 let pdc_mw = pdc*1e3
+
+* limiting nodes of the p half: drain trough, the cascode's drop and the inner node there, slice output
+meas tran drain_trough_v min v(xdut.tap_hp_p) from=400n to=500n
+let level = drain_trough_v + 1m
+meas tran t_trough when v(xdut.tap_hp_p)=$&level fall=last
+meas tran inner_at_trough_v find v(xdut.xhp_p) at=t_trough
+let cascode_drop_v = drain_trough_v - inner_at_trough_v
+meas tran inner_peak_v max v(xdut.xhp_p) from=400n to=500n
+meas tran slice_dc_v avg v(xdut.hpin_p) from=400n to=500n
+meas tran slice_trough_v min v(xdut.hpin_p) from=400n to=500n
+let rail12_mw = -iv12*v(v12)[0]*1e3
 echo "pout_dbm = $&pout_dbm"
 echo "pdc_mw = $&pdc_mw"
 echo "pae_pct = $&pae_pct"
+echo "drain_trough_v = $&drain_trough_v"
+echo "cascode_drop_v = $&cascode_drop_v"
+echo "inner_peak_v = $&inner_peak_v"
+echo "slice_dc_v = $&slice_dc_v"
+echo "slice_trough_v = $&slice_trough_v"
+echo "rail12_mw = $&rail12_mw"
 .endc
 .end

@@ -148,3 +148,54 @@ In the whole HP chain the 70 ohm slice lost output although its gate swing rose.
      - 0.095 V
 
 The class-AB slice's output falls by 0.2 V under drive, and that step reaches the HP gate through the coupling capacitor and recovers only through the 5 kohm gate feed, so the HP gate sits 32 mV lower than in the first cut (whose output rose by 0.07 V under drive). The slice also pulls down hard and recharges through its resistor, so its waveform is bottom-heavy and the positive excursion that drives the HP cell is 24 mV smaller. A slice for this cell must keep its output average fixed under drive and give a sharp positive peak. The attempt was not kept, the first slice stands, and its power and trough stay open.
+
+Cascode gate lowered for the common-source rating
+--------------------------------------------------
+
+At 2.0 V and +6 dBm available the HP inner node (XHP_P) rises on each drain peak to within about 0.1 V of the cascode gate, and above it at ff_cold, because the common-source device is off there and the sg13_hv cascode, its threshold lowered by drain-induced barrier lowering at a 3 V drain, charges the node. The stress row needs the node at or under 1.4 V, so the gate was tried below VPA. Each attempt is a run of the hp_pae deck at tt (1.8 V, 0 dBm available, old 50 ohm source a side) with the cascode gate held by a bench source, and a run at 2.0 V, 1.32 V and +6 dBm available for the node's peak, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cascode gate
+     - Cascode a side
+     - HP output, tt, 1.8 V
+     - Inner node peak, 2.0 V, +6 dBm
+   * - reference
+     - 1.8 V (VPA)
+     - 1100 um
+     - 14.69 dBm
+     - 1.98 V tt, 2.18 V ff_cold (stress bench)
+   * - gate clamped
+     - 1.7 V
+     - 1100 um
+     - not run
+     - 1.50 V tt, 1.74 V ff_cold
+   * - 1, gate lowered
+     - 1.45 V / 1.3 V
+     - 3300 um
+     - 11.34 / 9.31 dBm at 2.0 V and +6 dBm
+     - 1.37 / 1.10 V tt, 1.53 / 1.24 V ff_cold
+   * - 2, cascode widened
+     - 1.5 V / 1.4 V
+     - 2200 um
+     - 11.76 / 10.70 dBm
+     -
+   * - 2, cascode widened
+     - 1.5 V / 1.4 V
+     - 3300 um
+     - 10.35 / 9.32 dBm
+     -
+   * - 3, winding retuned (inductance and its loss scaled by 0.75 and 0.6)
+     - 1.4 V
+     - 3300 um
+     - 9.60 / 9.68 dBm
+     -
+
+The waveforms of attempt 2 at 1.4 V and 3300 um locate the loss at the inner node, not in the cascode's channel. Over one cycle the node swings from 0.04 V, with the common-source device in deep triode at its gate peak of 0.73 V, to 1.10 V while that device is off, and the drain current through the winding peaks at only 36 mA a side. At each turn-on the common-source device first discharges the inner node, whose capacitance is the cascode's own gate (about 7 pF at 3300 um) and the array's drain, about 25 mA for 0.3 ns, before it draws current from the drain. A lower gate shrinks that swing but also the cascode's overdrive, and a wider cascode adds to the capacitance that is swung. A gate that passes VPA at 1.8 V for the output row and holds 1.37 V at 2.0 V for the stress row would have to fall as the supply rises, which no clamp does. The cascode gate therefore stays at VPA, now decoupled by 40 pF (1.1 ohm at 3.6 GHz) in place of 4 pF, and stress_lv stays on the pending list with its best figure. Removing the swing needs either a resonance at the inner node, which the kit cannot model without an inductor model, or a cell in which the common-source device never turns fully off at the drain peak, which costs efficiency.
+
+LP output short at ss_hot, cascode widened
+------------------------------------------
+
+With +10 dBm available at ss_hot (1.6 V, 1.08 V, 105 C), a run of the lp_pae deck with the input held gave 7.30 dBm out with the 500 um LP cascode, its drain trough at 0.97 V and the inner node down to 0.12 V, so the cascode, not the common-source device, sets the LP knee there as it does in HP mode. A 1200 um cascode gave 9.28 dBm, trough 0.88 V and inner node 0.17 V, about 2 dB more but still short of 10 dBm with less output than input, which puts the LP efficiency near zero at that corner whatever the input search finds. The LP slice already swings from 0.03 to 0.98 V there, so the remaining gain has to come from the LP cell. The cascode was not widened, because the drawn core would have to be redrawn for a row that the change does not meet, and lp_pae at the slow corners stays on the pending list.

@@ -74,13 +74,13 @@ C {k.sym} 400 480 0 0 {name=K45 K=0.75 L1=L4 L2=L5}
 C {k.sym} 400 520 0 0 {name=K46 K=0.75 L1=L4 L2=L6}
 C {k.sym} 400 560 0 0 {name=K56 K=0.75 L1=L5 L2=L6}
 T {k of 0.75 between every pair of sections} 450 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=p71 lab=OUT_P}
 C {lab_pin.sym} 700 30 0 1 {name=p72 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=p73 lab=OUT_N}
 C {lab_pin.sym} 800 30 0 1 {name=p74 lab=VSS}
-T {0.6 pF a side tunes out the winding with both cells' drain capacitance at the taps} 700 60 0 0 0.3 0.3 {}
+T {0.1 pF a side: the tap lines' 0.15 nH moved the tuning, and hp_pae at tt gave 13.97, 14.18, 14.27 and 14.29 dBm with 0.6, 0.34, 0.15 and 0.05 pF} 700 60 0 0 0.3 0.3 {}
 T {wire loads} 0 720 0 0 0.4 0.4 {}
 C {res.sym} 0 800 0 0 {name=RW1 value=0.1 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=pw1a lab=TAP_HP_P}
