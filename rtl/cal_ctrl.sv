@@ -21,27 +21,49 @@ module cal_ctrl (
   output logic [5:0] code_lp
 );
 
-  typedef enum logic [1:0] {IDLE, CAL_HP, CAL_LP, DONE} state_t;
+  typedef enum logic [1:0] {IDLE, SEARCH, DONE} state_t;
   typedef enum logic [1:0] {CELL_NONE, CELL_HP, CELL_LP} cell_t;
 
-  // last step of a search: two settling cycles, then two cycles for each of six bits
-  localparam logic [3:0] LAST_STEP = 4'd13;
+  // phases of one search
+  localparam logic [3:0] WAKE  = 4'd0;
+  localparam logic [3:0] MSB   = 4'd1;
+  localparam logic [3:0] LSB   = 4'd6;
+  localparam logic [3:0] ABOVE = 4'd7;
+  localparam logic [3:0] BELOW = 4'd8;
+
+  // The latch is strobed on the falling clock edge in the last cycle of a phase, so each
+  // decision comes half a cycle before the next code. The HP gate bias settles through
+  // 2 x 20 pF, about 220 ns, so its high bits get the longer phases.
+  function automatic logic [2:0] cycles(input logic lp, input logic [3:0] phase);
+    case (phase)
+      MSB:       return lp ? 3'd2 : 3'd4;
+      4'd2:      return lp ? 3'd1 : 3'd3;
+      4'd3:      return lp ? 3'd1 : 3'd2;
+      4'd4:      return lp ? 3'd1 : 3'd2;
+      4'd5:      return lp ? 3'd1 : 3'd2;
+      default:   return 3'd1;
+    endcase
+  endfunction
 
   logic       en_meta, en_sync;
   logic       mode_meta, mode_sync;
   state_t     state, state_next;
-  logic [3:0] step, step_next;
+  logic       lp, lp_next;
+  logic [3:0] phase, phase_next;
+  logic [2:0] tick, tick_next;
   cell_t      active, active_next;
+  logic       waking, waking_next;
   logic [5:0] result_hp, result_hp_next;
   logic [5:0] result_lp, result_lp_next;
-  logic       done_hp, done_hp_next;
-  logic       done_lp, done_lp_next;
+  logic       doubt, doubt_next;
   logic       err_next;
 
-  logic       strobe_end, strobe_step_next;
+  logic       last, armed, armed_next;
+  logic       strobe_rise, strobe_fall;
   logic [2:0] bit_index;
-  logic [5:0] decided;
-  logic       hp_on_next, lp_on_next, sense_next, strobe_next;
+  logic [5:0] result, decided;
+  logic       hp_on_next, lp_on_next, hp_gate_next, lp_gate_next, search_next;
+  logic [5:0] trial_next;
 
   // input synchronisers
   always_ff @(posedge clk or negedge en) begin
@@ -59,12 +81,12 @@ module cal_ctrl (
   end
 
   // bit under test and its decision
-  assign strobe_end       = step[0] && (step >= 4'd3);
-  assign strobe_step_next = step_next[0] && (step_next >= 4'd3);
-  assign bit_index        = 3'd5 - 3'((step - 4'd2) >> 1);
+  assign last      = (tick == cycles(lp, phase) - 3'd1);
+  assign bit_index = 3'(LSB - phase);
+  assign result    = lp ? result_lp : result_hp;
 
   always_comb begin
-    decided = (state == CAL_HP) ? result_hp : result_lp;
+    decided = result;
     decided[bit_index] = cmp;
     if (bit_index != 3'd0)
       decided[bit_index - 3'd1] = 1'b1;
@@ -73,64 +95,73 @@ module cal_ctrl (
   // sequence
   always_comb begin
     state_next     = state;
-    step_next      = step;
+    lp_next        = lp;
+    phase_next     = phase;
+    tick_next      = tick;
     active_next    = active;
+    waking_next    = 1'b0;
     result_hp_next = result_hp;
     result_lp_next = result_lp;
-    done_hp_next   = done_hp;
-    done_lp_next   = done_lp;
+    doubt_next     = doubt;
     err_next       = err;
 
     case (state)
       IDLE: begin
         if (en_sync) begin
-          state_next     = CAL_HP;
-          step_next      = 4'd0;
+          state_next     = SEARCH;
+          lp_next        = 1'b0;
+          phase_next     = WAKE;
+          tick_next      = 3'd0;
           result_hp_next = 6'b100000;
         end
       end
 
-      CAL_HP: begin
-        step_next = step + 4'd1;
-        if (strobe_end)
-          result_hp_next = decided;
-        if (step == LAST_STEP) begin
-          state_next     = CAL_LP;
-          step_next      = 4'd0;
-          done_hp_next   = 1'b1;
-          result_lp_next = 6'b100000;
-        end
-      end
+      SEARCH: begin
+        tick_next = tick + 3'd1;
+        if (last) begin
+          tick_next  = 3'd0;
+          phase_next = phase + 4'd1;
 
-      CAL_LP: begin
-        step_next = step + 4'd1;
-        if (strobe_end)
-          result_lp_next = decided;
-        if (step == LAST_STEP) begin
-          state_next   = DONE;
-          step_next    = 4'd0;
-          done_lp_next = 1'b1;
-          err_next     = (result_hp == 6'd0) || (result_hp == 6'd63)
-                      || (decided == 6'd0) || (decided == 6'd63);
-          if (err_next)
-            active_next = CELL_NONE;
-          else if (mode_sync)
-            active_next = CELL_HP;
-          else
-            active_next = CELL_LP;
+          // at the final code the replica must read below IREF, and one LSB up above it
+          if (phase >= MSB && phase <= LSB) begin
+            if (lp) result_lp_next = decided;
+            else    result_hp_next = decided;
+          end
+          if (phase == ABOVE && result != 6'd63 && cmp)
+            doubt_next = 1'b1;
+          if (phase == BELOW && !cmp)
+            doubt_next = 1'b1;
+
+          if (phase == BELOW && !lp) begin
+            lp_next        = 1'b1;
+            phase_next     = WAKE;
+            result_lp_next = 6'b100000;
+          end else if (phase == BELOW) begin
+            state_next = DONE;
+            err_next   = doubt_next || (result_hp == 6'd0) || (result_hp == 6'd63)
+                      || (result_lp == 6'd0) || (result_lp == 6'd63);
+            // the LP cell is already on at its code, so it needs no wake cycle
+            if (err_next) begin
+              active_next = CELL_NONE;
+            end else if (mode_sync) begin
+              active_next = CELL_HP;
+              waking_next = 1'b1;
+            end else begin
+              active_next = CELL_LP;
+            end
+          end
         end
       end
 
       DONE: begin
-        // a mode change leaves both cells off for one cycle before the new one starts
-        if (err)
+        // a mode change clamps both gates for one cycle while the new slice wakes
+        if (err) begin
           active_next = CELL_NONE;
-        else if (active == CELL_NONE && mode_sync)
-          active_next = CELL_HP;
-        else if (active == CELL_NONE)
-          active_next = CELL_LP;
-        else if ((active == CELL_HP) != mode_sync)
-          active_next = CELL_NONE;
+        end else if ((active == CELL_HP) != mode_sync) begin
+          if (mode_sync) active_next = CELL_HP;
+          else           active_next = CELL_LP;
+          waking_next = 1'b1;
+        end
       end
 
       default: state_next = IDLE;
@@ -139,22 +170,31 @@ module cal_ctrl (
 
   // registered outputs
   always_comb begin
-    hp_on_next  = (state_next == CAL_HP) || (state_next == DONE && active_next == CELL_HP);
-    lp_on_next  = (state_next == CAL_LP) || (state_next == DONE && active_next == CELL_LP);
-    sense_next  = (state_next == CAL_HP) || (state_next == CAL_LP);
-    strobe_next = sense_next && strobe_step_next;
+    search_next  = (state_next == SEARCH);
+    hp_on_next   = (search_next && !lp_next) || (state_next == DONE && active_next == CELL_HP);
+    lp_on_next   = (search_next && lp_next) || (state_next == DONE && active_next == CELL_LP);
+    hp_gate_next = hp_on_next && !(search_next ? phase_next == WAKE : waking_next);
+    lp_gate_next = lp_on_next && !(search_next ? phase_next == WAKE : waking_next);
+    armed_next   = search_next && phase_next != WAKE
+                && tick_next == cycles(lp_next, phase_next) - 3'd1;
+    trial_next   = lp_next ? result_lp_next : result_hp_next;
+    if (search_next && phase_next == ABOVE && trial_next != 6'd63)
+      trial_next = trial_next + 6'd1;
   end
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       state     <= IDLE;
-      step      <= 4'd0;
+      lp        <= 1'b0;
+      phase     <= WAKE;
+      tick      <= 3'd0;
       active    <= CELL_NONE;
+      waking    <= 1'b0;
       result_hp <= 6'd0;
       result_lp <= 6'd0;
-      done_hp   <= 1'b0;
-      done_lp   <= 1'b0;
+      doubt     <= 1'b0;
       err       <= 1'b0;
+      armed     <= 1'b0;
       ready     <= 1'b0;
       hp_on     <= 1'b0;
       hp_off    <= 1'b1;
@@ -163,34 +203,53 @@ module cal_ctrl (
       hold_hp   <= 1'b1;
       hold_lp   <= 1'b1;
       sense_on  <= 1'b0;
-      strobe    <= 1'b0;
       half_hp   <= 1'b0;
       code_hp   <= 6'd0;
       half_lp   <= 1'b0;
       code_lp   <= 6'd0;
     end else begin
       state     <= state_next;
-      step      <= step_next;
+      lp        <= lp_next;
+      phase     <= phase_next;
+      tick      <= tick_next;
       active    <= active_next;
+      waking    <= waking_next;
       result_hp <= result_hp_next;
       result_lp <= result_lp_next;
-      done_hp   <= done_hp_next;
-      done_lp   <= done_lp_next;
+      doubt     <= doubt_next;
       err       <= err_next;
+      armed     <= armed_next;
       ready     <= (state_next == DONE);
       hp_on     <= hp_on_next;
-      hp_off    <= !hp_on_next;
+      hp_off    <= !hp_gate_next;
       lp_on     <= lp_on_next;
-      lp_off    <= !lp_on_next;
-      hold_hp   <= !(state_next == CAL_HP);
-      hold_lp   <= !(state_next == CAL_LP);
-      sense_on  <= sense_next;
-      strobe    <= strobe_next;
-      half_hp   <= hp_on_next && done_hp_next;
-      code_hp   <= hp_on_next ? result_hp_next : 6'd0;
-      half_lp   <= lp_on_next && done_lp_next;
-      code_lp   <= lp_on_next ? result_lp_next : 6'd0;
+      lp_off    <= !lp_gate_next;
+      hold_hp   <= !(search_next && !lp_next);
+      hold_lp   <= !(search_next && lp_next);
+      sense_on  <= search_next;
+      half_hp   <= hp_on_next && state_next == DONE;
+      code_hp   <= !hp_on_next ? 6'd0 : search_next ? trial_next : result_hp_next;
+      half_lp   <= lp_on_next && state_next == DONE;
+      code_lp   <= !lp_on_next ? 6'd0 : search_next ? trial_next : result_lp_next;
     end
   end
+
+  // Strobe high for the second half of each armed cycle. Two toggles on opposite edges keep
+  // it free of glitches and let strobes come in consecutive cycles.
+  always_ff @(negedge clk or negedge en) begin
+    if (!en)
+      strobe_rise <= 1'b0;
+    else if (armed)
+      strobe_rise <= !strobe_rise;
+  end
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en)
+      strobe_fall <= 1'b0;
+    else
+      strobe_fall <= strobe_rise;
+  end
+
+  assign strobe = strobe_rise ^ strobe_fall;
 
 endmodule

@@ -3,7 +3,10 @@
 module cal_ctrl_tb;
 
   localparam real PERIOD     = 500.0;
-  localparam int  READY_EDGE = 31;
+  localparam int  READY_EDGE = 30;
+  localparam int  HP_CYCLES  = 17;
+  localparam int  LP_CYCLES  = 10;
+  localparam int  STROBES    = 8;
   localparam int  EDGE_LIMIT = 40;
   localparam real IREF       = 50e-6;
   localparam real HP_STEP    = 0.035;
@@ -38,6 +41,7 @@ module cal_ctrl_tb;
   real iref = IREF;
   real centre_hp = 32.5, step_hp = HP_STEP;
   real centre_lp = 32.5, step_lp = LP_STEP;
+  real supply = 1.0;
 
   function automatic real replica_current(input int code, input int half, input real centre, input real step);
     return IREF * $exp(($itor(code) + 0.5 * half - centre) * step);
@@ -56,9 +60,9 @@ module cal_ctrl_tb;
     real current;
     check(sense_on === 1'b1 && (hold_hp ^ hold_lp) === 1'b1, "strobe with exactly one replica enabled");
     if (hold_hp === 1'b0)
-      current = replica_current(code_hp, half_hp, centre_hp, step_hp);
+      current = supply * replica_current(code_hp, half_hp, centre_hp, step_hp);
     else if (hold_lp === 1'b0)
-      current = replica_current(code_lp, half_lp, centre_lp, step_lp);
+      current = supply * replica_current(code_lp, half_lp, centre_lp, step_lp);
     else
       current = 0.0;
     cmp <= #20 (current < iref);
@@ -93,7 +97,7 @@ module cal_ctrl_tb;
   // counters from the latest rising EN
   int      edges, ready_edge;
   int      hp_cycles, lp_cycles, hp_strobes, lp_strobes;
-  realtime hp_on_time, lp_on_time, code_time;
+  realtime hp_on_time, lp_on_time, code_time, phase_start;
 
   always @(posedge en) begin
     edges      = 0;
@@ -127,25 +131,52 @@ module cal_ctrl_tb;
   always @(posedge hp_on) hp_on_time = $realtime;
   always @(posedge lp_on) lp_on_time = $realtime;
 
+  // a gate is released only after its slice has been awake for a cycle
+  always @(negedge hp_off) begin
+    phase_start = $realtime;
+    if (en === 1'b1)
+      check($realtime - hp_on_time > PERIOD - 1.0, "HP slice awake a cycle before its gate is released");
+  end
+  always @(negedge lp_off) begin
+    phase_start = $realtime;
+    if (en === 1'b1)
+      check($realtime - lp_on_time > PERIOD - 1.0, "LP slice awake a cycle before its gate is released");
+  end
+  always @(negedge strobe) phase_start = $realtime;
+
   always @(code_hp or code_lp) begin
     code_time = $realtime;
     #1 check(strobe === 1'b0, "code unchanged while strobe is high");
   end
 
-  // each bit settles for a cycle, the MSB for three
+  // settling before each decision, in half cycles from the start of its phase
+  function automatic int settle_halves(input bit lp, input int index);
+    int hp_table[8] = '{7, 5, 3, 3, 3, 1, 1, 1};
+    int lp_table[8] = '{3, 1, 1, 1, 1, 1, 1, 1};
+    return lp ? lp_table[index] : hp_table[index];
+  endfunction
+
   always @(posedge strobe) begin
-    if (hp_on === 1'b1) begin
+    realtime since;
+    since = $realtime - phase_start;
+    if (hp_on === 1'b1 && hp_strobes < STROBES) begin
+      check(since > settle_halves(0, hp_strobes) * PERIOD / 2.0 - 2.0,
+            $sformatf("HP strobe %0d after %0.0f ns, expected %0.0f", hp_strobes + 1, since,
+                      settle_halves(0, hp_strobes) * PERIOD / 2.0));
       hp_strobes++;
-      if (hp_strobes == 1)
-        check($realtime - hp_on_time > 3.0 * PERIOD - 1.0, "HP settles three cycles before the MSB strobe");
-    end
-    if (lp_on === 1'b1) begin
+    end else if (lp_on === 1'b1 && lp_strobes < STROBES) begin
+      check(since > settle_halves(1, lp_strobes) * PERIOD / 2.0 - 2.0,
+            $sformatf("LP strobe %0d after %0.0f ns, expected %0.0f", lp_strobes + 1, since,
+                      settle_halves(1, lp_strobes) * PERIOD / 2.0));
       lp_strobes++;
-      if (lp_strobes == 1)
-        check($realtime - lp_on_time > 3.0 * PERIOD - 1.0, "LP settles three cycles before the MSB strobe");
+    end else begin
+      check(1'b0, "strobe beyond the eight of a search");
     end
-    check($realtime - code_time > PERIOD - 1.0, "code settles a cycle before the strobe");
+    check($realtime - code_time > PERIOD / 2.0 - 1.0, "code settles half a cycle before the strobe");
+    check(clk === 1'b0, "strobe rises on the falling clock edge");
   end
+
+  always @(negedge strobe) if (en === 1'b1) check(clk === 1'b1, "strobe falls on the rising clock edge");
 
   // sequence start after the synchroniser
   always @(posedge clk) begin
@@ -153,15 +184,19 @@ module cal_ctrl_tb;
     if (en === 1'b1 && edges == 2)
       check(outputs === SAFE, "outputs still at reset during synchronisation");
     if (en === 1'b1 && edges == 3)
-      check(hp_on === 1'b1 && hold_hp === 1'b0 && sense_on === 1'b1 && code_hp === 6'b100000
-            && lp_on === 1'b0, "HP phase starts at edge 3 with the MSB trial");
+      check(hp_on === 1'b1 && hp_off === 1'b1 && hold_hp === 1'b0 && sense_on === 1'b1
+            && code_hp === 6'b100000 && lp_on === 1'b0, "HP slice wakes at edge 3 with its gate held");
+    if (en === 1'b1 && edges == 4)
+      check(hp_on === 1'b1 && hp_off === 1'b0 && code_hp === 6'b100000, "HP gate released at edge 4");
   end
 
   // invariants, checked at every output change
   task automatic check_invariants();
     check(!$isunknown(outputs), "no unknown output");
-    check(!(hp_on === 1'b1 && lp_on === 1'b1), "never both cells on");
-    check(hp_off === !hp_on && lp_off === !lp_on, "off outputs complement the on outputs");
+    check(!(hp_off === 1'b0 && lp_off === 1'b0), "never both gates released");
+    check(hp_off === 1'b1 || hp_on === 1'b1, "HP gate released only with its slice on");
+    check(lp_off === 1'b1 || lp_on === 1'b1, "LP gate released only with its slice on");
+    check(ready === 1'b1 || !(hp_on === 1'b1 && lp_on === 1'b1), "one slice at a time before ready");
     check(hp_on === 1'b1 || (code_hp === 6'd0 && half_hp === 1'b0), "HP code reads 0 while HP is off");
     check(lp_on === 1'b1 || (code_lp === 6'd0 && half_lp === 1'b0), "LP code reads 0 while LP is off");
     check(strobe === 1'b0 || sense_on === 1'b1, "strobe only with the sense block on");
@@ -172,7 +207,8 @@ module cal_ctrl_tb;
       check(hold_hp === !hp_on && hold_lp === !lp_on && half_hp === 1'b0 && half_lp === 1'b0,
             "only the cell under calibration on before ready");
     if (err === 1'b1)
-      check(ready === 1'b1 && hp_on === 1'b0 && lp_on === 1'b0, "both cells off with err");
+      check(ready === 1'b1 && hp_on === 1'b0 && lp_on === 1'b0 && hp_off === 1'b1 && lp_off === 1'b1,
+            "both cells off with err");
     if (en === 1'b0 && en_settled)
       check(outputs === SAFE, "safe state while EN is low");
   endtask
@@ -210,23 +246,32 @@ module cal_ctrl_tb;
 
   task automatic check_result(input int hp_code, input int lp_code, input logic mode_value, input bit pinned);
     check(ready === 1'b1, "ready high");
+    if (!pinned && mode_value)
+      check(hp_on === 1'b1 && hp_off === 1'b1 && code_hp == hp_code,
+            "HP slice wakes at ready with its gate held and its code set");
+    else if (!pinned)
+      check(lp_on === 1'b1 && lp_off === 1'b0 && code_lp == lp_code && half_lp === 1'b1,
+            "LP stays on at ready with its code and half");
+    @(posedge clk);
+    #1;
     check(ready_edge == READY_EDGE, $sformatf("ready at edge %0d, expected %0d", ready_edge, READY_EDGE));
-    check(ready_edge < EDGE_LIMIT, "ready within 40 cycles (20 us)");
+    check(ready_edge < EDGE_LIMIT - 4, "ready within 36 cycles (18 us)");
     check(err === pinned, $sformatf("err = %b, expected %b", err, pinned));
     check(dut.result_hp == hp_code, $sformatf("HP code %0d, expected %0d", dut.result_hp, hp_code));
     check(dut.result_lp == lp_code, $sformatf("LP code %0d, expected %0d", dut.result_lp, lp_code));
-    check(hp_cycles == 14 && lp_cycles == 14,
-          $sformatf("each cell on for its own 14 cycles (HP %0d, LP %0d)", hp_cycles, lp_cycles));
-    check(hp_strobes == 6 && lp_strobes == 6,
-          $sformatf("six strobes per cell (HP %0d, LP %0d)", hp_strobes, lp_strobes));
+    check(hp_cycles == HP_CYCLES && lp_cycles == LP_CYCLES,
+          $sformatf("HP slice on for %0d cycles and LP for %0d (expected %0d and %0d)",
+                    hp_cycles, lp_cycles, HP_CYCLES, LP_CYCLES));
+    check(hp_strobes == STROBES && lp_strobes == STROBES,
+          $sformatf("eight strobes per cell (HP %0d, LP %0d)", hp_strobes, lp_strobes));
     if (pinned)
-      check(hp_on === 1'b0 && lp_on === 1'b0, "both cells off with a pinned code");
+      check(hp_on === 1'b0 && lp_on === 1'b0, "both cells off with an err");
     else if (mode_value)
-      check(hp_on === 1'b1 && lp_on === 1'b0 && code_hp == hp_code && half_hp === 1'b1,
-            "HP on with its code and half at ready");
+      check(hp_on === 1'b1 && hp_off === 1'b0 && lp_on === 1'b0 && code_hp == hp_code && half_hp === 1'b1,
+            "HP gate released with its code and half a cycle after ready");
     else
-      check(lp_on === 1'b1 && hp_on === 1'b0 && code_lp == lp_code && half_lp === 1'b1,
-            "LP on with its code and half at ready");
+      check(lp_on === 1'b1 && lp_off === 1'b0 && hp_on === 1'b0 && code_lp == lp_code && half_lp === 1'b1,
+            "LP on with its code and half after ready");
   endtask
 
   task automatic check_centred(input int code, input real centre);
@@ -257,14 +302,14 @@ module cal_ctrl_tb;
     for (int i = 1; i <= 8; i++) begin
       @(posedge clk);
       #1;
-      if (hp_on === 1'b0 && lp_on === 1'b0)
+      if (hp_off === 1'b1 && lp_off === 1'b1)
         off_cycles++;
-      if ((mode_value ? hp_on : lp_on) === 1'b1) begin
+      if ((mode_value ? hp_off : lp_off) === 1'b0) begin
         on_edge = i;
         break;
       end
     end
-    check(off_cycles == 1, $sformatf("one cycle with both cells off, saw %0d", off_cycles));
+    check(off_cycles == 1, $sformatf("one cycle with both gates held, saw %0d", off_cycles));
     check(on_edge >= 2 && on_edge <= 4, $sformatf("new cell on at edge %0d after the change", on_edge));
     if (mode_value)
       check(code_hp == code && half_hp === 1'b1, "HP returns with its code and half");
@@ -417,6 +462,46 @@ module cal_ctrl_tb;
     check_result(30, 0, 1'b1, 1'b1);
     end_case();
 
+    begin_case("supply rising during the HP search raises err");
+    set_loop(33.4, 31.6);
+    supply = 0.2;
+    start(1'b1);
+    wait_edges(12);
+    supply = 1.0;
+    wait_ready();
+    $display("  HP code %0d against %0d settled", dut.result_hp, ideal_code(33.4, HP_STEP));
+    check(dut.result_hp > ideal_code(33.4, HP_STEP) + 1, "starved search ends high");
+    check_result(dut.result_hp, ideal_code(31.6, LP_STEP), 1'b1, 1'b1);
+    end_case();
+
+    begin_case("supply settled before the LSB keeps the code");
+    set_loop(33.4, 31.6);
+    supply = 0.2;
+    start(1'b1);
+    wait_edges(8);
+    supply = 1.0;
+    wait_ready();
+    check_result(ideal_code(33.4, HP_STEP), ideal_code(31.6, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    begin_case("replica weaker after the LP search raises err");
+    set_loop(29.2, 35.7);
+    start(1'b0);
+    wait_edges(27);
+    centre_lp = 38.7;
+    wait_ready();
+    check_result(ideal_code(29.2, HP_STEP), ideal_code(35.7, LP_STEP), 1'b0, 1'b1);
+    end_case();
+
+    begin_case("replica stronger after the LP search raises err");
+    set_loop(29.2, 35.7);
+    start(1'b0);
+    wait_edges(28);
+    centre_lp = 33.2;
+    wait_ready();
+    check_result(ideal_code(29.2, HP_STEP), ideal_code(35.7, LP_STEP), 1'b0, 1'b1);
+    end_case();
+
     begin_case("READY timing");
     set_loop(32.5, 32.5);
     start(1'b1);
@@ -424,7 +509,7 @@ module cal_ctrl_tb;
     wait_ready();
     $display("  ready at clock edge %0d after EN rises, %0.2f us at 2 MHz",
              ready_edge, (ready_time - rise) / 1000.0);
-    check(ready_edge == READY_EDGE && ready_edge < EDGE_LIMIT, "ready at edge 31, under 40");
+    check(ready_edge == READY_EDGE && ready_edge < EDGE_LIMIT, "ready at edge 30, under 40");
     end_case();
 
     en = 1'b0;
