@@ -1,0 +1,91 @@
+#!/usr/bin/env tclsh
+# settling of each DAC node at its strobes, and each cell's current after it is switched on
+source [file join [file dirname [info script]] lib settle.tcl]
+
+proc fail {message} {
+    puts stderr "cal: $message"
+    exit 1
+}
+
+# run folder of the deck, which starts this script from its own folder
+set run [expr {[llength $argv] ? [lindex $argv 0] : [pwd]}]
+set points {}
+set windows [dict create]
+set handle [open [file join $run run.log]]
+while {[gets $handle line] >= 0} {
+    switch -- [lindex $line 0] {
+        dac_point {
+            lappend points [lindex $line 1] [lindex $line 2]
+        }
+        settled_window {
+            dict set windows [lindex $line 1] [lrange $line 2 3]
+        }
+    }
+}
+close $handle
+if {[catch {settle::dac_table $points} dac]} {
+    fail $dac
+}
+foreach cell {hp lp} {
+    if {![dict exists $windows $cell]} {
+        fail "no settled window for $cell in run.log"
+    }
+}
+
+if {[catch {settle::read_table [file join $run cal_wave.txt]} table]} {
+    fail $table
+}
+set times [settle::column $table time]
+set current [settle::column $table iq]
+set level 0.6
+set ready [lindex [settle::crossings $times [settle::column $table v(ready)] $level rise] 0]
+if {$ready eq ""} {
+    fail "READY never rises"
+}
+
+# strobes of each search, told apart by the gate released at the time
+set strobes [settle::crossings $times [settle::column $table v(xdut.strobe)] $level rise]
+set counts {}
+foreach cell {hp lp} {
+    set released [settle::column $table v(xdut.${cell}_off)]
+    set own {}
+    foreach t $strobes {
+        if {$t < $ready && [settle::at $times $released $t] < $level} {
+            lappend own $t
+        }
+    }
+    lappend counts [llength $own]
+    set node [settle::column $table v(xdut.xanalog.vb_$cell)]
+    set codes [settle::column $table code_${cell}_level]
+    if {[catch {settle::residual_lsb $times $node $codes $own $dac} residual]} {
+        fail $residual
+    }
+    puts "settle_${cell}_lsb = [format %.3f $residual]"
+}
+if {$counts ne {8 8} || [llength $strobes] != 16} {
+    fail "strobes [join $counts { and }] of [llength $strobes], eight a search expected"
+}
+
+# The window runs from the slice wake to the settled window, and the settling time counts from
+# the gate release, before which the gate is held at VSS. A current that never settles prints
+# 99 us, which no limit passes.
+foreach cell {hp lp} {
+    lassign [dict get $windows $cell] settled_from settled_to
+    set from [expr {$cell eq "hp" ? $ready : 18.5e-6}]
+    set wake [lindex [settle::crossings $times [settle::column $table v(xdut.${cell}_on)] $level rise $from] 0]
+    set release [lindex [settle::crossings $times [settle::column $table v(xdut.${cell}_off)] $level fall $from] 0]
+    if {$wake eq "" || $release eq "" || $release > $settled_from} {
+        puts "overshoot_${cell}_pct = 999"
+        puts "switch_on_${cell}_us = 99"
+        continue
+    }
+    set settled [settle::average $times $current $settled_from $settled_to]
+    if {[catch {settle::overshoot_pct $times $current $wake $settled_from $settled} overshoot]} {
+        fail $overshoot
+    }
+    if {[catch {settle::settling_time $times $current $release $settled_to $settled 0.02} settling]} {
+        set settling 99e-6
+    }
+    puts "overshoot_${cell}_pct = [format %.2f $overshoot]"
+    puts "switch_on_${cell}_us = [format %.3f [expr {$settling * 1e6}]]"
+}
