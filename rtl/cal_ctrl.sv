@@ -36,12 +36,13 @@ module cal_ctrl (
   // 2 x 20 pF, about 220 ns, so its high bits get the longer phases.
   function automatic logic [2:0] cycles(input logic lp, input logic [3:0] phase);
     case (phase)
+      WAKE:    cycles = 3'd1;
       MSB:     cycles = lp ? 3'd2 : 3'd4;
       4'd2:    cycles = lp ? 3'd1 : 3'd3;
-      4'd3:    cycles = lp ? 3'd1 : 3'd2;
+      4'd3:    cycles = lp ? 3'd1 : 3'd3;
       4'd4:    cycles = lp ? 3'd1 : 3'd2;
       4'd5:    cycles = lp ? 3'd1 : 3'd2;
-      default: cycles = 3'd1;
+      default: cycles = lp ? 3'd1 : 3'd2;
     endcase
   endfunction
 

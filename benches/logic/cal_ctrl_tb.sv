@@ -3,8 +3,8 @@
 module cal_ctrl_tb;
 
   localparam real PERIOD     = 500.0;
-  localparam int  READY_EDGE = 30;
-  localparam int  HP_CYCLES  = 17;
+  localparam int  READY_EDGE = 34;
+  localparam int  HP_CYCLES  = 21;
   localparam int  LP_CYCLES  = 10;
   localparam int  STROBES    = 8;
   localparam int  EDGE_LIMIT = 40;
@@ -151,7 +151,7 @@ module cal_ctrl_tb;
 
   // settling before each decision, in half cycles from the start of its phase
   function automatic int settle_halves(input bit lp, input int index);
-    int hp_table[8] = '{7, 5, 3, 3, 3, 1, 1, 1};
+    int hp_table[8] = '{7, 5, 5, 3, 3, 3, 3, 3};
     int lp_table[8] = '{3, 1, 1, 1, 1, 1, 1, 1};
     return lp ? lp_table[index] : hp_table[index];
   endfunction
@@ -415,7 +415,7 @@ module cal_ctrl_tb;
     check(hp_on === 1'b1 && ready === 1'b0, "frozen inside the HP search");
     hold_clock(30000.0, frozen);
     clock_run = 1'b1;
-    wait_edges(20);
+    wait_edges(26);
     #99 clock_run = 1'b0;
     frozen = outputs;
     check(lp_on === 1'b1 && ready === 1'b0, "frozen inside the LP search");
@@ -487,7 +487,7 @@ module cal_ctrl_tb;
     begin_case("replica weaker after the LP search raises err");
     set_loop(29.2, 35.7);
     start(1'b0);
-    wait_edges(27);
+    wait_edges(31);
     centre_lp = 38.7;
     wait_ready();
     check_result(ideal_code(29.2, HP_STEP), ideal_code(35.7, LP_STEP), 1'b0, 1'b1);
@@ -496,7 +496,7 @@ module cal_ctrl_tb;
     begin_case("replica stronger after the LP search raises err");
     set_loop(29.2, 35.7);
     start(1'b0);
-    wait_edges(28);
+    wait_edges(32);
     centre_lp = 33.2;
     wait_ready();
     check_result(ideal_code(29.2, HP_STEP), ideal_code(35.7, LP_STEP), 1'b0, 1'b1);
@@ -509,7 +509,7 @@ module cal_ctrl_tb;
     wait_ready();
     $display("  ready at clock edge %0d after EN rises, %0.2f us at 2 MHz",
              ready_edge, (ready_time - rise) / 1000.0);
-    check(ready_edge == READY_EDGE && ready_edge < EDGE_LIMIT, "ready at edge 30, under 40");
+    check(ready_edge == READY_EDGE && ready_edge < EDGE_LIMIT, "ready at edge 34, under 40");
     end_case();
 
     en = 1'b0;
