@@ -1,6 +1,7 @@
 cal: calibration from enable with the rf input idle, then the quiescent current in each mode
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/spice/jactap.spice
+.include $ROOT/benches/lib/iq_probe.spice
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
 .param iref=50u
 
@@ -8,8 +9,8 @@ VPA vpa 0 {vdd}
 V12 v12 0 {v12}
 IREF v12 iref {iref}
 
-RSP 0 rfin_p 50
-RSN 0 rfin_n 50
+RSP 0 rfin_p 25
+RSN 0 rfin_n 25
 RL rfout_p rfout_n 50
 
 * 2 MHz clock, enable and mode through 100 ohm with 2 ns edges
@@ -21,6 +22,7 @@ REN en_s en 100
 RMODE mode_s mode 100
 
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
+xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtransformer.n4 xdut.xanalog.xtransformer.wtap_hp_p iq iq_probe
 
 * Settled DAC voltage of every code, from a copy of the DAC stepped through its codes every
 * 300 ns. It has its own rail, so the rail power is untouched, and in mismatch samples its own
@@ -46,7 +48,7 @@ tran 1n 23u
 * switch-on and strobe waveforms for the post-processing
 set wr_singlescale
 set wr_vecnames
-let iq = (v(vpa) - v(xdut.xanalog.xtransformer.n3))/2.74 + (v(xdut.xanalog.xtransformer.n4) - v(xdut.xanalog.tap_hp_p))/2.74
+let iq = v(iq)
 let code_hp_level = (32*v(xdut.code_hp5) + 16*v(xdut.code_hp4) + 8*v(xdut.code_hp3) + 4*v(xdut.code_hp2) + 2*v(xdut.code_hp1) + v(xdut.code_hp0))/v(v12)
 let code_lp_level = (32*v(xdut.code_lp5) + 16*v(xdut.code_lp4) + 8*v(xdut.code_lp3) + 4*v(xdut.code_lp2) + 2*v(xdut.code_lp1) + v(xdut.code_lp0))/v(v12)
 wrdata cal_wave.txt iq v(xdut.xanalog.vb_hp) v(xdut.xanalog.vb_lp) v(xdut.strobe) v(ready) v(xdut.hp_on) v(xdut.hp_off) v(xdut.lp_on) v(xdut.lp_off) code_hp_level code_lp_level

@@ -1,14 +1,15 @@
 cal_vpa: calibration from enable while the pa supply ramps up, then the quiescent current in each mode
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/spice/jactap.spice
+.include $ROOT/benches/lib/iq_probe.spice
 
 * VPA rises from 0 over 5 us, starting 2 us after EN, so the HP search begins on a starved replica
 VPA vpa 0 PWL(0 0 2.2u 0 7.2u {vdd})
 V12 v12 0 {v12}
 IREF v12 iref 50u
 
-RSP 0 rfin_p 50
-RSN 0 rfin_n 50
+RSP 0 rfin_p 25
+RSN 0 rfin_n 25
 RL rfout_p rfout_n 50
 
 VCLK clk_s 0 PULSE(0 {v12} 100n 2n 2n 248n 500n)
@@ -19,6 +20,7 @@ REN en_s en 100
 RMODE mode_s mode 100
 
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
+xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtransformer.n4 xdut.xanalog.xtransformer.wtap_hp_p iq iq_probe
 
 .control
 set num_threads=1
@@ -26,7 +28,7 @@ set noaskquit
 tran 1n 23u
 
 * currents in the same windows as the cal bench, whether or not the cells come on
-let iq = (v(vpa) - v(xdut.xanalog.xtransformer.n3))/2.74 + (v(xdut.xanalog.xtransformer.n4) - v(xdut.xanalog.tap_hp_p))/2.74
+let iq = v(iq)
 let t1 = 17.6u
 let t2 = t1 + 0.2u
 meas tran iq_hp avg iq from=$&t1 to=$&t2
