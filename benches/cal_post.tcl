@@ -20,11 +20,17 @@ while {[gets $handle line] >= 0} {
         settled_window {
             dict set windows [lindex $line 1] [lrange $line 2 3]
         }
+        mode_change {
+            set mode_change [lindex $line 1]
+        }
     }
 }
 close $handle
 if {[catch {settle::dac_table $points} dac]} {
     fail $dac
+}
+if {![info exists mode_change] || ![string is double -strict $mode_change]} {
+    fail "no MODE change time in run.log"
 }
 foreach cell {hp lp} {
     if {![dict exists $windows $cell]} {
@@ -71,7 +77,7 @@ if {$counts ne {8 8} || [llength $strobes] != 16} {
 # 99 us, which no limit passes.
 foreach cell {hp lp} {
     lassign [dict get $windows $cell] settled_from settled_to
-    set from [expr {$cell eq "hp" ? $ready : 18.5e-6}]
+    set from [expr {$cell eq "hp" ? $ready : $mode_change}]
     set wake [lindex [settle::crossings $times [settle::column $table v(xdut.${cell}_on)] $level rise $from] 0]
     set release [lindex [settle::crossings $times [settle::column $table v(xdut.${cell}_off)] $level fall $from] 0]
     if {$wake eq "" || $release eq "" || $release > $settled_from} {

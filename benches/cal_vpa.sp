@@ -14,7 +14,7 @@ RL rfout_p rfout_n 50
 
 VCLK clk_s 0 PULSE(0 {v12} 100n 2n 2n 248n 500n)
 VEN en_s 0 PWL(0 0 200n 0 202n {v12})
-VMODE mode_s 0 PWL(0 {v12} 18.5u {v12} 18.502u 0)
+VMODE mode_s 0 PWL(0 {v12} 21u {v12} 21.002u 0)
 RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
@@ -25,14 +25,14 @@ xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtr
 .control
 set num_threads=1
 set noaskquit
-tran 1n 23u
+tran 1n 25u
 
 * currents in the same windows as the cal bench, whether or not the cells come on
 let iq = v(iq)
-let t1 = 17.6u
+let t1 = 20.2u
 let t2 = t1 + 0.2u
 meas tran iq_hp avg iq from=$&t1 to=$&t2
-let t3 = 22.1u
+let t3 = 24.6u
 let t4 = t3 + 0.2u
 meas tran iq_lp avg iq from=$&t3 to=$&t4
 
