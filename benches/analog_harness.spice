@@ -17,6 +17,8 @@ VHOLDH hold_hp 0 {v12}
 VHOLDL hold_lp 0 {v12}
 VSENSE sense_on 0 0
 VSTROBE strobe 0 0
+VBYPASSH bypass_hp 0 0
+VBYPASSL bypass_lp 0 0
 VH5 ch5 0 {v12*mode*(floor(chp/32)-2*floor(chp/64))}
 VH4 ch4 0 {v12*mode*(floor(chp/16)-2*floor(chp/32))}
 VH3 ch3 0 {v12*mode*(floor(chp/8)-2*floor(chp/16))}
@@ -34,7 +36,7 @@ VLH clh 0 {v12*(1-mode)*lhalf}
 
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref
 + hp_on hp_off lp_on lp_off hold_hp hold_lp sense_on strobe
-+ ch5 ch4 ch3 ch2 ch1 ch0 chh cl5 cl4 cl3 cl2 cl1 cl0 clh cmp jactap_analog
++ ch5 ch4 ch3 ch2 ch1 ch0 chh cl5 cl4 cl3 cl2 cl1 cl0 clh cmp bypass_hp bypass_lp jactap_analog
 
 * iq_probe comes from benches/lib/iq_probe.spice, included by the deck
 xiq xdut.xtransformer.ctap xdut.xtransformer.n3 xdut.xtransformer.n4 xdut.xtransformer.wtap_hp_p iq iq_probe

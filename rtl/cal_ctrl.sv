@@ -18,7 +18,9 @@ module cal_ctrl (
   output logic       half_hp,
   output logic [5:0] code_hp,
   output logic       half_lp,
-  output logic [5:0] code_lp
+  output logic [5:0] code_lp,
+  output logic       bypass_hp,
+  output logic       bypass_lp
 );
 
   typedef enum logic [1:0] {IDLE, SEARCH, DONE} state_t;
@@ -169,6 +171,10 @@ module cal_ctrl (
     endcase
   end
 
+  // The gate feeds are shorted while a cell is searched and for the first cycle after each
+  // release, so the gates charge through the DAC alone. Never with RF applied, because the
+  // short joins both gates of the pair.
+
   // registered outputs
   always_comb begin
     search_next  = (state_next == SEARCH);
@@ -208,6 +214,8 @@ module cal_ctrl (
       code_hp   <= 6'd0;
       half_lp   <= 1'b0;
       code_lp   <= 6'd0;
+      bypass_hp <= 1'b0;
+      bypass_lp <= 1'b0;
     end else begin
       state     <= state_next;
       lp        <= lp_next;
@@ -232,6 +240,8 @@ module cal_ctrl (
       code_hp   <= !hp_on_next ? 6'd0 : search_next ? trial_next : result_hp_next;
       half_lp   <= lp_on_next && state_next == DONE;
       code_lp   <= !lp_on_next ? 6'd0 : search_next ? trial_next : result_lp_next;
+      bypass_hp <= hp_gate_next && (search_next || hp_off);
+      bypass_lp <= lp_gate_next && (search_next || lp_off);
     end
   end
 

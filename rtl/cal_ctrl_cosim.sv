@@ -3,7 +3,7 @@
 // ngspice d_cosim connects the leftmost instance node to the most significant bit
 module cal_ctrl_cosim (
   input  logic [3:0]  in,
-  output logic [23:0] out
+  output logic [25:0] out
 );
 
   cal_ctrl core (
@@ -11,20 +11,22 @@ module cal_ctrl_cosim (
     .en       (in[2]),
     .mode     (in[1]),
     .cmp      (in[0]),
-    .ready    (out[23]),
-    .err      (out[22]),
-    .hp_on    (out[21]),
-    .hp_off   (out[20]),
-    .lp_on    (out[19]),
-    .lp_off   (out[18]),
-    .hold_hp  (out[17]),
-    .hold_lp  (out[16]),
-    .sense_on (out[15]),
-    .strobe   (out[14]),
-    .half_hp  (out[13]),
-    .code_hp  (out[12:7]),
-    .half_lp  (out[6]),
-    .code_lp  (out[5:0])
+    .ready    (out[25]),
+    .err      (out[24]),
+    .hp_on    (out[23]),
+    .hp_off   (out[22]),
+    .lp_on    (out[21]),
+    .lp_off   (out[20]),
+    .hold_hp  (out[19]),
+    .hold_lp  (out[18]),
+    .sense_on (out[17]),
+    .strobe   (out[16]),
+    .half_hp  (out[15]),
+    .code_hp  (out[14:9]),
+    .half_lp  (out[8]),
+    .code_lp  (out[7:2]),
+    .bypass_hp (out[1]),
+    .bypass_lp (out[0])
   );
 
 endmodule

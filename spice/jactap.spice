@@ -5,7 +5,7 @@
 xanalog RFIN_P RFIN_N RFOUT_P RFOUT_N VPA V12 VSS IREF
 + hp_on hp_off lp_on lp_off hold_hp hold_lp sense_on strobe
 + code_hp5 code_hp4 code_hp3 code_hp2 code_hp1 code_hp0 half_hp
-+ code_lp5 code_lp4 code_lp3 code_lp2 code_lp1 code_lp0 half_lp cmp jactap_analog
++ code_lp5 code_lp4 code_lp3 code_lp2 code_lp1 code_lp0 half_lp cmp bypass_hp bypass_lp jactap_analog
 
 * input buffers
 xbuf_clk clk_b CLK V12 VSS sg13g2_buf_1
@@ -20,15 +20,15 @@ aadc [clk_b en_b mode_b cmp_b] [clk_d en_d mode_d cmp_d] logic_in
 actl [clk_d en_d mode_d cmp_d]
 + [ready_d err_d hp_on_d hp_off_d lp_on_d lp_off_d hold_hp_d hold_lp_d sense_on_d strobe_d
 + half_hp_d code_hp5_d code_hp4_d code_hp3_d code_hp2_d code_hp1_d code_hp0_d
-+ half_lp_d code_lp5_d code_lp4_d code_lp3_d code_lp2_d code_lp1_d code_lp0_d] cal_ctrl_model
++ half_lp_d code_lp5_d code_lp4_d code_lp3_d code_lp2_d code_lp1_d code_lp0_d bypass_hp_d bypass_lp_d] cal_ctrl_model
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
 
 adac [ready_d err_d hp_on_d hp_off_d lp_on_d lp_off_d hold_hp_d hold_lp_d sense_on_d strobe_d
 + half_hp_d code_hp5_d code_hp4_d code_hp3_d code_hp2_d code_hp1_d code_hp0_d
-+ half_lp_d code_lp5_d code_lp4_d code_lp3_d code_lp2_d code_lp1_d code_lp0_d]
++ half_lp_d code_lp5_d code_lp4_d code_lp3_d code_lp2_d code_lp1_d code_lp0_d bypass_hp_d bypass_lp_d]
 + [ready_a err_a hp_on_a hp_off_a lp_on_a lp_off_a hold_hp_a hold_lp_a sense_on_a strobe_a
 + half_hp_a code_hp5_a code_hp4_a code_hp3_a code_hp2_a code_hp1_a code_hp0_a
-+ half_lp_a code_lp5_a code_lp4_a code_lp3_a code_lp2_a code_lp1_a code_lp0_a] logic_out
++ half_lp_a code_lp5_a code_lp4_a code_lp3_a code_lp2_a code_lp1_a code_lp0_a bypass_hp_a bypass_lp_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={v12} out_undef={v12/2} t_rise=200p t_fall=200p
 
 * output buffers: no bridge drives an analog node
@@ -56,5 +56,7 @@ xbuf_code_lp3 code_lp3 code_lp3_a V12 VSS sg13g2_buf_1
 xbuf_code_lp2 code_lp2 code_lp2_a V12 VSS sg13g2_buf_1
 xbuf_code_lp1 code_lp1 code_lp1_a V12 VSS sg13g2_buf_1
 xbuf_code_lp0 code_lp0 code_lp0_a V12 VSS sg13g2_buf_1
+xbuf_bypass_hp bypass_hp bypass_hp_a V12 VSS sg13g2_buf_1
+xbuf_bypass_lp bypass_lp bypass_lp_a V12 VSS sg13g2_buf_1
 
 .ends jactap

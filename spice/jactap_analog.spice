@@ -3,7 +3,7 @@
 .subckt jactap_analog RFIN_P RFIN_N RFOUT_P RFOUT_N VPA V12 VSS IREF
 + HP_ON HP_OFF LP_ON LP_OFF HOLD_HP HOLD_LP SENSE_ON STROBE
 + CODE_HP5 CODE_HP4 CODE_HP3 CODE_HP2 CODE_HP1 CODE_HP0 HALF_HP
-+ CODE_LP5 CODE_LP4 CODE_LP3 CODE_LP2 CODE_LP1 CODE_LP0 HALF_LP CMP
++ CODE_LP5 CODE_LP4 CODE_LP3 CODE_LP2 CODE_LP1 CODE_LP0 HALF_LP CMP BYPASS_HP BYPASS_LP
 
 * driver slices and the master reference diode
 xdriver RFIN_P RFIN_N IREF HP_ON LP_ON hpin_p hpin_n lpin_p lpin_n V12 VSS driver
@@ -18,7 +18,7 @@ xcore VSS tap_hp_p tap_hp_n tap_lp_p tap_lp_n vcg ghp_p ghp_n glp_p glp_n
 
 * coupling, gate bias feeds, bleeds and cascode gate feed
 xfeed VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
-+ xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp pa_feed
++ xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp BYPASS_HP BYPASS_LP pa_feed
 
 * replica current against IREF
 xsense VPA V12 VSS repd IREF SENSE_ON STROBE CMP sense

@@ -49,7 +49,7 @@ C {lab_pin.sym} 170 300 0 1 {name=p29 lab=VSS}
 T {enable inverter} 90 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 300 0 0 {name=MHEAD_HP l=0.13u w=1600u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 270 0 1 {name=p30 lab=V12}
-C {lab_pin.sym} 1330 300 0 0 {name=p31 lab=hp_off}
+C {lab_pin.sym} 1330 300 0 0 {name=p31 lab=hp_head}
 C {lab_pin.sym} 1370 330 0 1 {name=p32 lab=hp_supply}
 C {lab_pin.sym} 1370 300 0 1 {name=p33 lab=V12}
 T {header shared by both sides, about 2 ohm at ss_hot} 1290 345 0 0 0.2 0.2 {}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 170 800 0 1 {name=p97 lab=VSS}
 T {enable inverter} 90 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 800 0 0 {name=MHEAD_LP l=0.13u w=480u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1370 770 0 1 {name=p98 lab=V12}
-C {lab_pin.sym} 1330 800 0 0 {name=p99 lab=lp_off}
+C {lab_pin.sym} 1330 800 0 0 {name=p99 lab=lp_head}
 C {lab_pin.sym} 1370 830 0 1 {name=p100 lab=lp_supply}
 C {lab_pin.sym} 1370 800 0 1 {name=p101 lab=V12}
 T {header shared by both sides, about 7 ohm at ss_hot} 1290 845 0 0 0.2 0.2 {}
@@ -251,3 +251,12 @@ C {lab_pin.sym} 1330 1000 0 0 {name=p155 lab=lp_off}
 C {lab_pin.sym} 1370 1030 0 1 {name=p156 lab=VSS}
 C {lab_pin.sym} 1370 1000 0 1 {name=p157 lab=VSS}
 T {holds the idle output at VSS} 1290 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1250 220 0 0 {name=RHEAD_HP w=0.5e-6 l=16e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 190 0 1 {name=p300 lab=hp_off}
+C {lab_pin.sym} 1250 250 0 1 {name=p301 lab=hp_head}
+T {44 kohm into the 3 pF header gate, so the outputs rise to their rest level over about 100 ns} 1290 200 0 0 0.2 0.2 {}
+T {after the bias is up and the 20 pF coupling pushes no more than the held gate switch can sink} 1290 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1250 720 0 0 {name=RHEAD_LP w=0.5e-6 l=54e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 690 0 1 {name=p302 lab=lp_off}
+C {lab_pin.sym} 1250 750 0 1 {name=p303 lab=lp_head}
+T {150 kohm into the 1 pF header gate, the same ramp as the HP slice} 1290 700 0 0 0.2 0.2 {}

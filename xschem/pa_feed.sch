@@ -25,6 +25,8 @@ C {iopin.sym} -600 110 0 0 {name=p18 lab=VCGRHP}
 C {iopin.sym} -600 140 0 0 {name=p19 lab=VCGRLP}
 C {iopin.sym} -600 170 0 0 {name=p20 lab=XRHP}
 C {iopin.sym} -600 200 0 0 {name=p21 lab=XRLP}
+C {ipin.sym} -600 230 0 0 {name=p22 lab=BYPASS_HP}
+C {ipin.sym} -600 260 0 0 {name=p23 lab=BYPASS_LP}
 T {cascode gate feed} 1300 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=RBLHP_P w=0.5e-6 l=44e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -330 0 1 {name=l17 lab=XHP_P}
@@ -123,3 +125,26 @@ T {bias line from the dac to the feed resistors and the replica} 40 1400 0 0 0.2
 C {capa.sym} 0 1500 0 0 {name=CW10 m=1 value=20f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 1470 0 0 {name=lw10a lab=VB_LP}
 C {lab_pin.sym} 0 1530 0 0 {name=lw10b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MBYHP_P l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -90 0 1 {name=l200 lab=VB_HP}
+C {lab_pin.sym} 180 -60 0 0 {name=l201 lab=BYPASS_HP}
+C {lab_pin.sym} 220 -30 0 1 {name=l202 lab=GHP_P}
+C {lab_pin.sym} 220 -60 0 1 {name=l203 lab=VSS}
+T {shorts the feed for the first cycle after release, so the gate charges through the DAC alone} 260 -70 0 0 0.25 0.25 {}
+T {lv for overdrive with 1.2 V on the gate and 0.5 V on the channel, about 150 ohm against 2.2 kohm} 260 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -60 0 0 {name=MBYHP_N l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -90 0 1 {name=l204 lab=VB_HP}
+C {lab_pin.sym} 880 -60 0 0 {name=l205 lab=BYPASS_HP}
+C {lab_pin.sym} 920 -30 0 1 {name=l206 lab=GHP_N}
+C {lab_pin.sym} 920 -60 0 1 {name=l207 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 440 0 0 {name=MBYLP_P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 410 0 1 {name=l208 lab=VB_LP}
+C {lab_pin.sym} 180 440 0 0 {name=l209 lab=BYPASS_LP}
+C {lab_pin.sym} 220 470 0 1 {name=l210 lab=GLP_P}
+C {lab_pin.sym} 220 440 0 1 {name=l211 lab=VSS}
+T {a quarter of the HP switch for a quarter of the gate capacitance} 260 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 440 0 0 {name=MBYLP_N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 410 0 1 {name=l212 lab=VB_LP}
+C {lab_pin.sym} 880 440 0 0 {name=l213 lab=BYPASS_LP}
+C {lab_pin.sym} 920 470 0 1 {name=l214 lab=GLP_N}
+C {lab_pin.sym} 920 440 0 1 {name=l215 lab=VSS}

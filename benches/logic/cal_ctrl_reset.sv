@@ -10,8 +10,8 @@ module cal_ctrl_reset;
   logic en_edge;
   logic en_level = 1'b0;
 
-  wire [23:0] outputs_edge, outputs_level;
-  logic [23:0] unknown = 24'd0;
+  wire [25:0] outputs_edge, outputs_level;
+  logic [25:0] unknown = 26'd0;
   int checks = 0;
 
   // one copy sees EN fall from X, the other has EN low from time zero and needs a clock edge
@@ -23,7 +23,8 @@ module cal_ctrl_reset;
     .hold_hp(outputs_edge[17]), .hold_lp(outputs_edge[16]),
     .sense_on(outputs_edge[15]), .strobe(outputs_edge[14]),
     .half_hp(outputs_edge[13]), .code_hp(outputs_edge[12:7]),
-    .half_lp(outputs_edge[6]), .code_lp(outputs_edge[5:0])
+    .half_lp(outputs_edge[6]), .code_lp(outputs_edge[5:0]),
+    .bypass_hp(outputs_edge[25]), .bypass_lp(outputs_edge[24])
   );
 
   cal_ctrl level_reset (
@@ -34,12 +35,13 @@ module cal_ctrl_reset;
     .hold_hp(outputs_level[17]), .hold_lp(outputs_level[16]),
     .sense_on(outputs_level[15]), .strobe(outputs_level[14]),
     .half_hp(outputs_level[13]), .code_hp(outputs_level[12:7]),
-    .half_lp(outputs_level[6]), .code_lp(outputs_level[5:0])
+    .half_lp(outputs_level[6]), .code_lp(outputs_level[5:0]),
+    .bypass_hp(outputs_level[25]), .bypass_lp(outputs_level[24])
   );
 
-  task automatic inspect(input logic [23:0] value, input string where);
-    logic [23:0] bad;
-    for (int i = 0; i < 24; i++)
+  task automatic inspect(input logic [25:0] value, input string where);
+    logic [25:0] bad;
+    for (int i = 0; i < 26; i++)
       bad[i] = $isunknown(value[i]);
     checks++;
     if (bad != 0)

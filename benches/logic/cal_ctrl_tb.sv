@@ -20,10 +20,11 @@ module cal_ctrl_tb;
   logic       hold_hp, hold_lp, sense_on, strobe;
   logic       half_hp, half_lp;
   logic [5:0] code_hp, code_lp;
+  logic       bypass_hp, bypass_lp;
 
-  wire [23:0] outputs = {ready, err, hp_on, hp_off, lp_on, lp_off, hold_hp, hold_lp,
+  wire [25:0] outputs = {bypass_hp, bypass_lp, ready, err, hp_on, hp_off, lp_on, lp_off, hold_hp, hold_lp,
                          sense_on, strobe, half_hp, code_hp, half_lp, code_lp};
-  localparam logic [23:0] SAFE = 24'h170000;
+  localparam logic [25:0] SAFE = 26'h0170000;
 
   cal_ctrl dut (.*);
 
@@ -200,6 +201,8 @@ module cal_ctrl_tb;
     check(hp_on === 1'b1 || (code_hp === 6'd0 && half_hp === 1'b0), "HP code reads 0 while HP is off");
     check(lp_on === 1'b1 || (code_lp === 6'd0 && half_lp === 1'b0), "LP code reads 0 while LP is off");
     check(strobe === 1'b0 || sense_on === 1'b1, "strobe only with the sense block on");
+    check(bypass_hp === 1'b0 || hp_off === 1'b0, "HP feed shorted only with its gate released");
+    check(bypass_lp === 1'b0 || lp_off === 1'b0, "LP feed shorted only with its gate released");
     if (ready === 1'b1)
       check(hold_hp === 1'b1 && hold_lp === 1'b1 && sense_on === 1'b0 && strobe === 1'b0,
             "replicas held and sense off after ready");
@@ -315,9 +318,12 @@ module cal_ctrl_tb;
       check(code_hp == code && half_hp === 1'b1, "HP returns with its code and half");
     else
       check(code_lp == code && half_lp === 1'b1, "LP returns with its code and half");
+    check((mode_value ? bypass_hp : bypass_lp) === 1'b1, "feed shorted in the first cycle after release");
+    @(posedge clk);
+    #1 check(bypass_hp === 1'b0 && bypass_lp === 1'b0, "feed short lasts one cycle");
   endtask
 
-  task automatic hold_clock(input real duration, input logic [23:0] expected);
+  task automatic hold_clock(input real duration, input logic [25:0] expected);
     repeat (int'(duration / 1000.0)) begin
       #1000;
       check(outputs === expected, "outputs frozen while the clock is stopped");
@@ -325,7 +331,7 @@ module cal_ctrl_tb;
   endtask
 
   initial begin
-    logic [23:0] frozen;
+    logic [25:0] frozen;
     int          hp_code, lp_code;
     realtime     rise;
 

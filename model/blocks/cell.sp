@@ -14,7 +14,7 @@ VLPN lpin_n 0 0
 xcore 0 tap_hp_p tap_hp_n tap_lp_p tap_lp_n vcg ghp_p ghp_n glp_p glp_n
 + xhp_p xhp_n xlp_p xlp_n hp_off lp_off vb_hp vb_lp vcgrhp vcgrlp hold hold repd xrhp xrlp pa_core
 xfeed vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
-+ xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp pa_feed
++ xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp 0 0 pa_feed
 xtransformer rfout_p rfout_n tap_hp_p tap_hp_n tap_lp_p tap_lp_n vpa 0 autotransformer
 
 BGP srcp 0 V = vin_dc + v(envelope)*sin(2*pi*frf*time)
