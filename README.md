@@ -67,11 +67,22 @@ The project needs `signoff`, the sign-off command installed on this machine. Onl
 | EN | input | V12 | low resets; the rising edge starts calibration |
 | MODE | input | V12 | 1 selects HP, 0 selects LP; read once READY is high |
 | READY | output | V12 | high once both calibrations are complete |
-| ERR | output | V12 | high when either search ended on code 0 or 63 |
+| ERR | output | V12 | high when either search ended on code 0 or 63 or failed its check at the final code |
 
 ## Calibration
 
-After EN rises and passes a two-stage synchroniser, the HP cell and its replica are released and settle for two clock cycles. The HP code is then searched MSB first, two cycles a bit, with the comparator strobed in the second cycle. A bit is kept while the replica current is below IREF, and after the sixth bit a half-weight DAC element is switched on, which centres the quiescent current within half an LSB. The LP cell follows in the same way. READY rises 31 clock edges after EN (15.4 us at 2 MHz), and the cell that MODE selects is switched on with its stored code.
+After EN rises and passes a two-stage synchroniser, the HP cell and its replica are released and the HP code is searched MSB first. Each code changes on a rising clock edge, and the comparator is strobed on the falling edge in the last cycle of the phase, so the decision falls half a cycle before the next code. The phases of the HP search are longer because its gate bias settles through 2 x 20 pF. A bit is kept while the replica current is below IREF. After the sixth bit the replica is read at the final code plus one, where it must be above IREF, and at the final code, where it must be below, and ERR rises if either reading is wrong. The half-weight DAC element is switched on at READY, which centres the quiescent current within half an LSB. The LP search follows in the same way with shorter phases.
+
+| Phase | HP cycles | LP cycles |
+|---|---|---|
+| wake (cell released, no strobe) | 1 | 1 |
+| bit 5 | 4 | 2 |
+| bits 4 and 3 | 3 each | 1 each |
+| bits 2 to 0 | 2 each | 1 each |
+| check at code + 1 | 2 | 1 |
+| check at code | 2 | 1 |
+
+READY rises 34 clock edges after EN (16.9 us at 2 MHz), and the cell that MODE selects is switched on with its stored code. A cell is switched on in three steps, at READY and at every change of MODE. Its driver slice is woken one cycle ahead while its gate switch still holds the gate at VSS. The slice header turns on through a resistor, so the slice output rises to its rest level over about 100 ns and the coupling capacitor pushes no more current than the held switch can sink. The gate switch is then released, and for that first cycle the two 5 kohm gate feeds are shorted (BYPASS_HP, BYPASS_LP), so the gates charge through the DAC resistor alone. The feeds are shorted in the same way during the cell's own search. The short joins both gates of the pair, so RF must not be applied before the cycle after release.
 
 | Condition | Response |
 |---|---|
@@ -81,7 +92,8 @@ After EN rises and passes a two-stage synchroniser, the HP cell and its replica 
 | IREF missing | The comparator never reports the replica below IREF, so both codes end at 0. ERR and READY rise, and both cells stay off until EN falls. |
 | Either code ends at 0 or 63 | ERR rises and both cells stay off until EN falls, because the bias cannot be trusted. |
 | MODE changed during calibration | Ignored. The cell switched on at READY is the one MODE selects two clock edges before READY. |
-| MODE changed after READY | Break-before-make: both cells are off for exactly one cycle, then the new cell comes on with its stored code. |
+| MODE changed after READY | Break-before-make: both gates are held for exactly one cycle while the new slice wakes, then the new gate is released with its stored code and its feeds shorted for one cycle. |
+| Replica reads wrong at the final code (above IREF at the code, or below IREF one LSB up), for example because VPA was still rising during the search | ERR rises and both cells stay off until EN falls. |
 
 ## Bench CPU time
 
