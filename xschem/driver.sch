@@ -260,3 +260,14 @@ C {sg13g2_pr/rhigh.sym} 1250 720 0 0 {name=RHEAD_LP w=0.5e-6 l=54e-6 model=rhigh
 C {lab_pin.sym} 1250 690 0 1 {name=p302 lab=lp_off}
 C {lab_pin.sym} 1250 750 0 1 {name=p303 lab=lp_head}
 T {150 kohm into the 1 pF header gate, the same ramp as the HP slice} 1290 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 220 0 0 {name=MHEADOFF_HP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 190 0 1 {name=p304 lab=V12}
+C {lab_pin.sym} 1130 220 0 0 {name=p305 lab=HP_ON}
+C {lab_pin.sym} 1170 250 0 1 {name=p306 lab=hp_head}
+C {lab_pin.sym} 1170 220 0 1 {name=p307 lab=V12}
+T {turns the header off at once, because a slow turn-off with the bias already cut lifts the outputs into the gate} 1290 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 720 0 0 {name=MHEADOFF_LP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 690 0 1 {name=p308 lab=V12}
+C {lab_pin.sym} 1130 720 0 0 {name=p309 lab=LP_ON}
+C {lab_pin.sym} 1170 750 0 1 {name=p310 lab=lp_head}
+C {lab_pin.sym} 1170 720 0 1 {name=p311 lab=V12}
