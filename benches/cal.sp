@@ -129,6 +129,5 @@ echo "iq_lp_ma = $&iq_lp_ma"
 echo "iq_hp_err_pct = $&iq_hp_err_pct"
 echo "iq_lp_err_pct = $&iq_lp_err_pct"
 echo "lp_idle_mw = $&lp_idle_mw"
-shell tclsh $ROOT/benches/cal_post.tcl
 .endc
 .end

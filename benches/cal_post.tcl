@@ -7,8 +7,14 @@ proc fail {message} {
     exit 1
 }
 
-# run folder of the deck, which starts this script from its own folder
-set run [expr {[llength $argv] ? [lindex $argv 0] : [pwd]}]
+# run folder of the deck
+if {[info exists env(SIGNOFF_DIR)]} {
+    set run $env(SIGNOFF_DIR)
+} elseif {[llength $argv]} {
+    set run [lindex $argv 0]
+} else {
+    fail "no run folder: SIGNOFF_DIR is not set and none was given"
+}
 set points {}
 set windows [dict create]
 set handle [open [file join $run run.log]]

@@ -17,15 +17,15 @@ IREF v12 iref 50u
 * 2 MHz clock, enable and mode through 100 ohm with 2 ns edges
 VCLK clk_s 0 PULSE(0 {v12} 100n 2n 2n 248n 500n)
 VEN en_s 0 PWL(0 0 200n 0 202n {v12})
-VMODE mode_s 0 PWL(0 {v12} 16.65u {v12} 16.652u 0)
+VMODE mode_s 0 PWL(0 {v12} 20.1u {v12} 20.102u 0)
 RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
 
-* 0 dBm available, in one burst 0.6 us after READY and one 0.5 us after the low-power cell comes on, so that
-* the gate bias networks have settled from their code steps; the envelope is a pwl source so that the solver
-* places breakpoints at each burst
-VEMF emf 0 PWL(0 0 16.2u 0 16.205u 0.3162 16.6u 0.3162 16.605u 0 19.1u 0 19.105u 0.3162 19.5u 0.3162)
+* 0 dBm available, in one burst 2 us after the high-power gate is released at READY and one 0.6 us after the
+* low-power gate is released, each after its cell's current has settled (the cal bench prints the settling
+* times); the envelope is a pwl source so that the solver places breakpoints at each burst
+VEMF emf 0 PWL(0 0 19.6u 0 19.605u 0.3162 20u 0.3162 20.005u 0 22.7u 0 22.705u 0.3162 23.1u 0.3162)
 xsource emf rfin_p rfin_n rf_source
 RL rfout_p rfout_n 50
 
@@ -35,15 +35,15 @@ xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
 set num_threads=1
 set noaskquit
 save v(rfout_p) v(rfout_n) v(ready) v(err) v(xdut.hp_on) v(xdut.lp_on) v(en)
-tran 1n 19.5u
+tran 1n 23.1u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let pload = (v(rfout_p)-v(rfout_n))^2/50
-meas tran pout_hp avg pload from=16.5u to=16.6u
-meas tran pout_lp avg pload from=19.4u to=19.5u
-meas tran hp_on_min min v(xdut.hp_on) from=16.2u to=16.6u
-meas tran lp_on_min min v(xdut.lp_on) from=19.1u to=19.5u
-meas tran err_max max v(err) from=16.2u to=19.5u
+meas tran pout_hp avg pload from=19.9u to=20u
+meas tran pout_lp avg pload from=23u to=23.1u
+meas tran hp_on_min min v(xdut.hp_on) from=19.6u to=20u
+meas tran lp_on_min min v(xdut.lp_on) from=22.7u to=23.1u
+meas tran err_max max v(err) from=19.6u to=23.1u
 
 let ready_us = (t_ready - t_en)*1e6
 let hp_pout_dbm = 10*log10(pout_hp/1m)
