@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic check blocks test main clean
+.PHONY: all netlists logic layout check blocks test main clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: kit device missing"; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subckt"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pa_core.gds
+
+# magic writes the device cells beside the top cell, so it runs inside build/layout
+build/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl > magic.log 2>&1
+	@test -s build/layout/pa_core.mag || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
 
 logic: build/logic/cal_ctrl_cosim.vvp
 

@@ -101,12 +101,12 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l85 lab=REPD}
 C {lab_pin.sym} 1280 -100 0 0 {name=l86 lab=VCGRHP}
 C {lab_pin.sym} 1320 -70 0 1 {name=l87 lab=XRHP}
 C {lab_pin.sym} 1320 -100 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MCSRHP[8:0] l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MCSRHP[9:0] l=0.13u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l89 lab=XRHP}
 C {lab_pin.sym} 1280 0 0 0 {name=l90 lab=VB_HP}
 C {lab_pin.sym} 1320 30 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1320 0 0 1 {name=l92 lab=VSS}
-T {9 x 50 um = 450 um, one eighth of the cell's 3600 um} 1360 0 0 0 0.25 0.25 {}
+T {10 x 45 um = 450 um, one eighth of the cell's 3600 um, so each instance is one unit of the interleaved array} 1360 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=MHLDHP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l97 lab=VCGRHP}
 C {lab_pin.sym} 1780 -100 0 0 {name=l98 lab=HOLD_HP}
