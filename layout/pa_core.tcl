@@ -58,12 +58,12 @@ proc strip_x {center fingers pitch index} {
     return [expr {$center + ($index - $fingers / 2.0) * $pitch}]
 }
 
-# finger count for a width per unit, with the finger on the 5 nm grid and under a limit
+# finger count for a width per unit, under a limit, with the half finger on the 5 nm grid
 proc split_fingers {width limit} {
     set fingers [expr {int(ceil($width / $limit - 1e-9))}]
     for {set count 0} {$count < 200} {incr count} {
         set finger [expr {$width / $fingers}]
-        if {abs($finger / 0.005 - round($finger / 0.005)) < 1e-6} {
+        if {abs($finger / 0.01 - round($finger / 0.01)) < 1e-6} {
             return [list $fingers [snap $finger]]
         }
         incr fingers
@@ -135,7 +135,7 @@ set xline_y [dict create P [expr {$cs_top + 0.6}] N [expr {$cs_top + 1.3}] R [ex
 
 # buses below the rows
 set vss_band {-1.8 -0.8}
-set gate_y [dict create GHP_P -3.4 GLP_P -3.4 GHP_N -4.3 GLP_N -4.3 VB_HP -5.2 VB_LP -5.2 VSS -1.3]
+set gate_y [dict create GHP_P -3.3 GLP_P -3.3 GHP_N -4.3 GLP_N -4.3 VB_HP -5.3 VB_LP -5.3 VSS -1.3]
 set ring_bottom -6.3
 
 # buses above the rows, each from its strip band up
@@ -162,9 +162,9 @@ proc strip_to {x from net cell width {parallel 0}} {
     set half [expr {$width / 2.0}]
     if {$to < $from} {
         set low [expr {$to - 0.3}]
-        set high $from
+        set high [expr {$from + 0.5}]
     } else {
-        set low $from
+        set low [expr {$from - 0.5}]
         set high [expr {$to + 0.3}]
     }
     rect m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
@@ -230,7 +230,7 @@ proc draw_cell {name x0} {
             set right [expr {$x + $c(pitch) - 0.6}]
             rect m3 $left [expr {$cs_top + 0.4}] $right [expr {$cs_top + 2.8}]
             set line [dict get $xline_y $kind]
-            rect via3 [expr {$left + 0.2}] $line [expr {$right - 0.2}] [expr {$line + 0.4}]
+            rect via3 [expr {$left + 0.2}] $line [expr {$right - 0.2}] [expr {$line + 0.35}]
         }
         set x [expr {$x + $c(pitch)}]
     }
@@ -239,7 +239,7 @@ proc draw_cell {name x0} {
     # side lines joining the plates of each side
     foreach kind {P N R} {
         set line [dict get $xline_y $kind]
-        rect m4 [expr {$x0 + 0.4}] [expr {$line - 0.05}] [expr {$array_end - 0.4}] [expr {$line + 0.45}]
+        rect m4 [expr {$x0 + 0.4}] [expr {$line - 0.05}] [expr {$array_end - 0.4}] [expr {$line + 0.4}]
     }
 
     # gate-disable switches, cut into fingers as wide as the common source
@@ -298,23 +298,26 @@ proc stack {x1 x2 y direction top bus_width} {
         if {"m[string index $layer end]" eq "m[expr {[string index $top end] - 1}]"} break
     }
     set metals {m3 m4 m5 m6 m7}
+    set margins {0.05 0.05 0.1 0.5}
     for {set i 1} {$i < [llength $spans]} {incr i} {
         set both [concat [lindex $spans [expr {$i - 1}]] [lindex $spans $i]]
-        set low [expr {[tcl::mathfunc::min {*}$both] - 0.05}]
-        set high [expr {[tcl::mathfunc::max {*}$both] + 0.05}]
+        set margin [lindex $margins [expr {$i - 1}]]
+        set low [expr {[tcl::mathfunc::min {*}$both] - $margin}]
+        set high [expr {[tcl::mathfunc::max {*}$both] + $margin}]
         rect [lindex $metals [expr {$i - 1}]] $x1 $low $x2 $high
     }
     lassign [lindex $spans end] low high
     if {$bus_width < 0} {
-        rect $top $x1 [expr {$high + 0.45 + $bus_width}] $x2 [expr {$high + 0.45}]
+        rect $top $x1 [expr {$high + 0.55 + $bus_width}] $x2 [expr {$high + 0.55}]
     } elseif {$direction > 0} {
-        rect $top $x1 [expr {$low - 0.45}] $x2 [expr {$low - 0.45 + $bus_width}]
+        rect $top $x1 [expr {$low - 0.55}] $x2 [expr {$low - 0.55 + $bus_width}]
     } else {
-        rect $top $x1 [expr {$high + 0.45 - $bus_width}] $x2 [expr {$high + 0.45}]
+        rect $top $x1 [expr {$high + 0.55 - $bus_width}] $x2 [expr {$high + 0.55}]
     }
     for {set i 1} {$i < [llength $spans]} {incr i} {
         lassign [lindex $spans $i] low high
-        rect [lindex $layers [expr {$i - 1}]] [expr {$x1 + 0.1}] $low [expr {$x2 - 0.1}] $high
+        set inset [expr {$i >= 3 ? 0.6 : 0.1}]
+        rect [lindex $layers [expr {$i - 1}]] [expr {$x1 + $inset}] $low [expr {$x2 - $inset}] $high
     }
 }
 
