@@ -1,6 +1,6 @@
 core_ratio: HP replica against the HP cell at one gate bias
 
-.param vgate=0.5
+.param vgate=0.45
 
 VTAPHP tap_hp 0 {vdd}
 VTAPLP tap_lp 0 {vdd}
