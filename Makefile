@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout check blocks test main clean
+.PHONY: all netlists logic layout reduced check blocks test main clean
 
-all: netlists logic layout
+all: netlists logic layout reduced
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,14 @@ build/layout/pa_core.gds: layout/pa_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl > magic.log 2>&1
 	@test -s build/layout/pa_core.mag || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+reduced: build/reduced/pa_core.spice
+
+# the extracted core that every bench simulates, one multi-finger device per schematic instance
+build/reduced/pa_core.spice: build/layout/pa_core.gds build/xschem/pa_core.spice layout/reduce.tcl
+	@mkdir -p build/reduced
+	signoff extract signoff/pa_core.toml pa_core
+	tclsh layout/reduce.tcl build/extracted/pa_core.spice build/xschem/pa_core.spice $@
 
 logic: build/logic/cal_ctrl_cosim.vvp
 

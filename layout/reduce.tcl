@@ -1,0 +1,131 @@
+# Folds the flat extraction of a drawn cell (one device per finger) into multi-finger kit devices,
+# and keeps every parasitic capacitor as extracted. The output goes to build/ and is never committed.
+#
+# Fingers in parallel (same model, length, gate, body, and drain and source in either order) are dealt
+# round robin to as many instances as the schematic has on those nets. The kit draws mismatch once per
+# instance, so a bank of matched units keeps its count, and its statistics, in the extracted core.
+
+lassign $argv extracted_path schematic_path output_path
+
+proc read_cards {path} {
+    set file [open $path]
+    set cards {}
+    foreach line [split [read $file] \n] {
+        if {[string match +* $line]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    close $file
+    return $cards
+}
+
+proc si {value} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set unit [string index $value end]
+    if {[dict exists $scale $unit]} {
+        return [expr {[string range $value 0 end-1] * [dict get $scale $unit]}]
+    }
+    return [expr {double($value)}]
+}
+
+# kit MOS card: name d g s b model key=value ...
+proc device {card} {
+    set words [regexp -all -inline {\S+} $card]
+    set params {}
+    foreach word [lrange $words 6 end] {
+        lassign [split $word =] key value
+        dict set params [string tolower $key] $value
+    }
+    return [list [lrange $words 1 4] [lindex $words 5] $params]
+}
+
+proc bank_key {model length gate body drain source} {
+    return [list $model [format %.3f [expr {[si $length] * 1e6}]] $gate $body \
+        [lsort [list $drain $source]]]
+}
+
+# schematic instances per bank, and which side is the drain
+set banks [dict create]
+foreach card [read_cards $schematic_path] {
+    if {![string match {[Xx]*} $card]} continue
+    lassign [device $card] nets model params
+    lassign $nets drain gate source body
+    set key [bank_key $model [dict get $params l] $gate $body $drain $source]
+    dict incr banks $key
+    set drains($key) $drain
+}
+
+# fingers per bank, turned so that the drain is the schematic's
+set header {}
+set capacitors {}
+set fingers [dict create]
+set finger_count 0
+set capacitance 0.0
+foreach card [read_cards $extracted_path] {
+    switch -glob -- $card {
+        .subckt* {set header $card}
+        C* {
+            lappend capacitors $card
+            set capacitance [expr {$capacitance + [si [lindex $card 3]]}]
+        }
+        X* {
+            lassign [device $card] nets model params
+            lassign $nets drain gate source body
+            set key [bank_key $model [dict get $params l] $gate $body $drain $source]
+            if {[info exists drains($key)] && $drains($key) ne $drain} {
+                lassign [list $source $drain] drain source
+                foreach {a b} {ad as pd ps} {
+                    set swap [dict get $params $a]
+                    dict set params $a [dict get $params $b]
+                    dict set params $b $swap
+                }
+            }
+            dict lappend fingers $key [list $drain $source $params]
+            incr finger_count
+        }
+        .ends* - {} - \** {}
+        default {error "unexpected card in $extracted_path: $card"}
+    }
+}
+if {$header eq "" || $finger_count == 0} {
+    error "$extracted_path holds no extracted subcircuit"
+}
+
+# one kit device per instance, fingers dealt round robin
+set out [open $output_path w]
+puts $out "* [lindex $header 1], extracted by Magic, fingers folded into multi-finger devices by layout/reduce.tcl"
+puts $out $header
+set index 0
+foreach key [lsort [dict keys $fingers]] {
+    set list [dict get $fingers $key]
+    set count [expr {[dict exists $banks $key] ? [dict get $banks $key] : 1}]
+    if {[llength $list] % $count != 0} {
+        error "bank $key: [llength $list] fingers do not split into $count equal instances"
+    }
+    lassign $key model length gate body
+    for {set unit 0} {$unit < $count} {incr unit} {
+        array set sum {w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0}
+        set ng 0
+        for {set i $unit} {$i < [llength $list]} {incr i $count} {
+            lassign [lindex $list $i] drain source params
+            foreach name {w ad as pd ps} {
+                set sum($name) [expr {$sum($name) + [si [dict get $params $name]]}]
+            }
+            incr ng
+        }
+        puts $out [format "XR%d %s %s %s %s %s w=%.6gu l=%su ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu pre_layout=0" \
+            $index $drain $gate $source $body $model [expr {$sum(w) * 1e6}] $length $ng \
+            [expr {$sum(ad) * 1e12}] [expr {$sum(as) * 1e12}] [expr {$sum(pd) * 1e6}] [expr {$sum(ps) * 1e6}]]
+        incr index
+    }
+}
+foreach card $capacitors {
+    puts $out $card
+}
+puts $out ".ends"
+close $out
+
+puts [format "%s: %d fingers into %d devices, %d capacitors, %.1f fF" \
+    $output_path $finger_count $index [llength $capacitors] [expr {$capacitance * 1e15}]]
