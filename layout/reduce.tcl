@@ -1,4 +1,4 @@
-# Folds the flat extraction of a drawn cell (one device per finger) into multi-finger kit devices,
+# Folds Magic's flat extraction of a drawn cell (one device per finger) into multi-finger kit devices,
 # and keeps every parasitic capacitor as extracted. The output goes to build/ and is never committed.
 #
 # Fingers in parallel (same model, length, gate, body, and drain and source in either order) are dealt
@@ -22,7 +22,7 @@ proc read_cards {path} {
 }
 
 proc si {value} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     set unit [string index $value end]
     if {[dict exists $scale $unit]} {
         return [expr {[string range $value 0 end-1] * [dict get $scale $unit]}]
@@ -48,7 +48,9 @@ proc bank_key {model length gate body drain source} {
 
 # schematic instances per bank, and which side is the drain
 set banks [dict create]
+set subcircuit {}
 foreach card [read_cards $schematic_path] {
+    if {[string match .subckt* $card]} {set subcircuit [regexp -all -inline {\S+} $card]}
     if {![string match {[Xx]*} $card]} continue
     lassign [device $card] nets model params
     lassign $nets drain gate source body
@@ -85,7 +87,7 @@ foreach card [read_cards $extracted_path] {
             dict lappend fingers $key [list $drain $source $params]
             incr finger_count
         }
-        .ends* - {} - \** {}
+        .ends* - {} - \** - .end {}
         default {error "unexpected card in $extracted_path: $card"}
     }
 }
@@ -93,9 +95,15 @@ if {$header eq "" || $finger_count == 0} {
     error "$extracted_path holds no extracted subcircuit"
 }
 
+# magic names the flattened copy, so the schematic gives the name, and the ports must agree in order
+if {[lrange [regexp -all -inline {\S+} $header] 2 end] ne [lrange $subcircuit 2 end]} {
+    error "ports of $extracted_path differ from the schematic's: $header"
+}
+set header [join $subcircuit]
+
 # one kit device per instance, fingers dealt round robin
 set out [open $output_path w]
-puts $out "* [lindex $header 1], extracted by Magic, fingers folded into multi-finger devices by layout/reduce.tcl"
+puts $out "* [lindex $header 1], extracted by Magic, fingers folded by layout/reduce.tcl"
 puts $out $header
 set index 0
 foreach key [lsort [dict keys $fingers]] {
