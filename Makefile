@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout reduced check blocks test main clean
+.PHONY: all netlists logic layout reduced plots check blocks test main clean
 
 all: netlists logic layout reduced
 
@@ -36,6 +36,11 @@ build/reduced/pa_core.spice: build/layout/pa_core.gds build/xschem/pa_core.spice
 	cd build/reduced && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
 	@test -s build/reduced/magic.spice || { echo "magic extracted nothing, see build/reduced/extract.log"; exit 1; }
 	tclsh layout/reduce.tcl build/reduced/magic.spice build/xschem/pa_core.spice $@
+
+plots: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/pa_core.gds $@
 
 logic: build/logic/cal_ctrl_cosim.vvp
 
