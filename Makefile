@@ -33,6 +33,7 @@ reduced: build/reduced/pa_core.spice
 # the extracted core that the benches simulate, one multi-finger device per schematic instance
 build/reduced/pa_core.spice: build/layout/pa_core.gds build/xschem/pa_core.spice layout/extract.tcl layout/reduce.tcl
 	@mkdir -p build/reduced
+	rm -f build/reduced/magic.spice
 	cd build/reduced && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
 	@test -s build/reduced/magic.spice || { echo "magic extracted nothing, see build/reduced/extract.log"; exit 1; }
 	tclsh layout/reduce.tcl build/reduced/magic.spice build/xschem/pa_core.spice $@
