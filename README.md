@@ -13,7 +13,7 @@ jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG1
 
 ## Results
 
-Every figure below is from a `signoff sim` run, made while the design stood as committed, of the named bench at the named corner, on schematic netlists of every block (no block is drawn yet), with the logic co-simulated where the bench runs it. The model figures come from the envelope model. Rows that are not met stand in `signoff/pending` with their best figure. The chip, model and lp_pae figures at every corner are from the whole `signoff run` of CI on a clean clone. The LP output of the chip bench (8.6 dBm at tt) is printed for information and has no row.
+Every figure below is from a `signoff sim` run, made while the design stood as committed, of the named bench at the named corner, on schematic netlists of every block, made before the PA core was drawn, with the logic co-simulated where the bench runs it. The model figures come from the envelope model. Rows that are not met stand in `signoff/pending` with their best figure. The chip, model and lp_pae figures at every corner are from the whole `signoff run` of CI on a clean clone. The LP output of the chip bench (8.6 dBm at tt) is printed for information and has no row.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, view |
 |---|---|---|---|---|---|---|
@@ -34,8 +34,23 @@ Every figure below is from a `signoff sim` run, made while the design stood as c
 | stress_hv at 2.0 V and 1.32 V | 3.0 V max | 2.11 V | 2.05 V | 2.29 V | 2.10 V | stress, schematic |
 | hp_p1db | 14 dBm min | 11.97 dBm | 8.99 dBm | no value (trim failed) | 13.85 dBm | model |
 | model_agreement | 0.5 dB max | 0.40 dB | | | | model against schematic |
+| hp_pae with the extracted core | 25% min | 14.1% (13.02 dBm) | | | | hp_pae, extracted pa_core |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic (Icarus) |
 | flow_routed, slack slow and fast, derate | 0, 0 ns min, 5% | 0, 0.438 ns, 0.155 ns, 5% | | | | flow (OpenROAD) |
+
+## Drawn core
+
+The PA core (pa_core: both cascode cells, their replicas, the gate-disable and hold switches) is drawn in Magic Tcl by `layout/pa_core.tcl`, with the common-source units of each cell and its replica interleaved about a common centroid between dummies. `make layout` writes `build/layout/pa_core.mag` and `.gds`, and `make plots` draws `doc/pa_core_layout.png` from the GDS.
+
+Magic extracts one device per finger, 2926 in all (1400 sg13_lv, 1526 sg13_hv), which would slow every bench of the macro far beyond its schematic time. `make reduced` therefore extracts the flattened core with Magic (capacitance only) and folds the fingers of each parallel bank into as many multi-finger kit devices as the schematic has instances on the same nets, because the kit draws mismatch once per instance. Widths, finger counts and junction areas and perimeters are summed. The result, `build/reduced/pa_core.spice`, holds 63 devices (the 62 of the schematic and one bank of shorted dummies) and all 140 wiring capacitors (10.08 pF). Both configurations name it as the extracted core, so sign-off matches it against the schematic and every bench of the macro simulates it.
+
+| Result | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| hp_replica_ratio | 3% max | 0.99% | 1.21% | 1.22% | 0.78% | core_ratio, extracted, `signoff run signoff/pa_core.toml` |
+| HP cell current at 0.45 V of gate bias | | 16.81 mA | 12.63 mA | 1.14 mA | 23.51 mA | same run |
+| DRC, LVS | 0 errors, match | 0, 62 devices match | | | | same run |
+
+With the extracted core, hp_pae at tt gives 13.02 dBm and 14.1% PAE, against 13.97 dBm and 18.0% with the schematic core (both `signoff sim signoff/jactap.toml hp_pae --corner tt`, the second with `--schematic`). The drawn core adds about 1.2 pF of wiring from each HP cascode midpoint (XHP_P, XHP_N) to VSS, which the schematic core lacks. On the shared machine the folded core simulated at about the speed of the schematic core (4.1 min of ngspice against 4.2 min), and `signoff sim` adds about 50 s to extract and match the layout.
 
 ## Commands
 
@@ -111,5 +126,4 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | inverted_compare | the logic keeps a bit on the opposite comparator decision | logic_bench |
 | swapped_latch_inputs | replica mirror and IREF copy on the opposite latch sides | iq_hp (codes end on 0, ERR rises, cells stay off) |
 | small_hp_coupling | HP coupling capacitors drawn at a hundredth of their area, which also moves the model's HP output | main_tt |
-
-The fourth fault, in the layout, waits for the drawn core.
+| open_hold_source | the source strap of each replica hold switch reaches the VSS bus on Metal2 without its via | LVS of pa_core (two open sg13_hv sources) |
