@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic check blocks test main clean
+.PHONY: all netlists logic layout reduced plots check blocks test main clean
 
-all: netlists logic
+all: netlists logic layout reduced
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,31 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@if grep -q 'IS MISSING' $@; then echo "$@: kit device missing"; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subckt"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pa_core.gds
+
+# magic writes the device cells beside the top cell, so it runs inside build/layout
+build/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl > magic.log 2>&1
+	@test -s build/layout/pa_core.mag || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+
+reduced: build/reduced/pa_core.spice
+
+# the extracted core that the benches simulate, one multi-finger device per schematic instance
+build/reduced/pa_core.spice: build/layout/pa_core.gds build/xschem/pa_core.spice layout/extract.tcl layout/reduce.tcl
+	@mkdir -p build/reduced
+	rm -f build/reduced/magic.spice
+	cd build/reduced && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
+	@test -s build/reduced/magic.spice || { echo "magic extracted nothing, see build/reduced/extract.log"; exit 1; }
+	tclsh layout/reduce.tcl build/reduced/magic.spice build/xschem/pa_core.spice $@
+
+plots: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/pa_core.gds $@
 
 logic: build/logic/cal_ctrl_cosim.vvp
 
