@@ -92,7 +92,17 @@ foreach cell {hp lp} {
         continue
     }
     set settled [settle::average $times $current $settled_from $settled_to]
-    if {[catch {settle::overshoot_pct $times $current $wake $settled_from $settled} overshoot]} {
+
+    # after a MODE change the old cell's current decays from the same tap, so the window opens once
+    # the total has first fallen to the new cell's settled value
+    set start $wake
+    if {[settle::at $times $current $wake] > $settled} {
+        set start [lindex [settle::crossings $times $current $settled fall $wake] 0]
+        if {$start eq "" || $start > $settled_from} {
+            fail "the $cell window never falls to its settled current"
+        }
+    }
+    if {[catch {settle::overshoot_pct $times $current $start $settled_from $settled} overshoot]} {
         fail $overshoot
     }
     if {[catch {settle::settling_time $times $current $release $settled_to $settled 0.02} settling]} {

@@ -81,6 +81,8 @@ if {[catch {
         stress::read_netlist library $path
     }
     stress::read_netlist library $analog
+    stress::read_netlist library $probe
+    stress::read_netlist library $source
     set top [stress::read_netlist library $harness]
     set devices [stress::flatten $library $top]
 } message]} {

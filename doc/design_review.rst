@@ -151,3 +151,73 @@ Found sound
 -----------
 
 The reviews found these parts sound, and the runs so far agree where they were made: calibration completes in 15.4 us (cal at tt), the LP idle power is under 22 mW (19.3 mW, cal at tt), MODE is read only after READY with break-before-make (logic testbench), and a missing IREF pins the codes and raises ERR (logic testbench).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit at typical was read as netlists and waveforms, and the HP chain and the calibration bench were simulated around the suspect nodes. Each finding below was confirmed by reading the named lines or by that run. Where a fix is still open, the last column says so and the pending list carries the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The model's trim and transistor reference read the P half across the winding inductor, which drops nothing at DC, so the model trimmed to code 53 and about 32 mA.
+     - serious
+     - One probe, benches/lib/iq_probe.spice, reads both halves across the primary series resistors and is included by every deck that trims or measures Iq.
+     - model at tt trims to code 33 and 16.14 mA, the same code as hp_pae at tt
+   * - U2
+     - Each decision came 0.5 us after its trial code while VB_HP needs about 1 us to settle within a quarter LSB.
+     - serious
+     - The comparator is strobed on the falling clock edge in the last cycle of each phase, and the HP bits get four, three, three and then two cycles. READY comes at 16.9 us.
+     - cal prints settle_hp_lsb and settle_lp_lsb: 0.012 and 0.034 LSB at tt
+   * - U3
+     - With the cascode gate at VPA the on common-source device sees up to 2.18 V at 2.0 V and +6 dBm.
+     - serious
+     - Open. The gate node is now decoupled by 40 pF (1.1 ohm at 3.6 GHz). Lowering the gate enough for the rating cost 3 to 5 dB of HP output at tt in three attempts (design notes), so stress_lv stays pending.
+     - stress at every corner; hp_pae prints inner_peak_v
+   * - U4
+     - The HP knee is the cascode's drop at the current peak.
+     - serious
+     - Open. A wider cascode with the lowered gate and a retuned winding gave less output, because the inner node's own capacitance swings about 1 V each cycle (design notes).
+     - hp_pae prints drain_trough_v and cascode_drop_v (0.59 V and 0.49 V at tt)
+   * - U5
+     - The HP slice rests at 0.305 V near triode and draws 49 mW.
+     - serious
+     - Open. A class-AB slice at 21 mW lost 1.9 dB of HP output, because its output average falls under drive and the gate follows it through the coupling capacitor (design notes).
+     - hp_pae prints slice_dc_v, slice_trough_v and rail12_mw
+   * - U6
+     - No schematic carried a wire load.
+     - serious
+     - Series R and L on the four tap lines and the centre-tap strap, capacitance on the gates, slice outputs and bias lines. The winding was retuned for the tap lines. The drawn core carries its extracted capacitance instead.
+     - every row, rerun with the loads
+   * - U7
+     - The benches drove 50 ohm a side.
+     - minor
+     - Every rf bench takes its input from benches/lib/rf_source.spice, 25 ohm a side.
+     - hp_pae and chip at tt
+   * - U8
+     - The chip bench took 27 minutes a corner on 0.1 ns steps.
+     - serious
+     - Steps of at most 1 ns, with the truncation control alone shortening them in the bursts.
+     - chip CPU time in the README
+   * - U9
+     - The fault meant to move the model named a chip-bench row.
+     - minor
+     - The fault names a model row.
+     - signoff run, the fault's row
+   * - U10
+     - Each cell's switch-on kicked its gate through the coupling capacitor, 300 mA for 80 ns.
+     - serious
+     - The slice wakes one cycle before its gate is released, its header turns on through a resistor and off at once, and a switch across each 5 kohm feed is closed for the first cycle after release. No overshoot remains; the HP current settles in about 1.0 us against 0.5 us, which is open.
+     - cal prints overshoot and switch-on settling for each cell at every corner
+   * - U11
+     - A PA supply rising after EN was calibrated silently wrong.
+     - serious
+     - Two check strobes end each search: the replica must read above IREF one LSB up and below it at the final code, or ERR rises and both cells stay off.
+     - cal_vpa at tt prints err_flag and Iq
