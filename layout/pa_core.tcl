@@ -24,7 +24,10 @@ set cg_length 0.45
 # current density, SG13G2 Process Specification, section 2.15 (11 years at 105 C):
 # Metal2 to Metal5 0.6 mA for a line of 0.2 to 0.3 um and 2 mA/um above, TopMetal1 15 mA/um,
 # TopMetal2 16 mA/um. A strip shared by two fingers carries two fingers' current.
+# A strip collects its current evenly along the finger, so only the stretch next to its exit
+# carries more than the generator's 0.2 um metal2 can take, and only that stretch is widened.
 set strip_ma 0.6
+set exit_margin 0.25
 set hv_strip 0.6
 set hv_strip_ma [expr {2.0 * $hv_strip}]
 set topmetal1_ma_um 15.0
@@ -52,6 +55,13 @@ proc place {device width length fingers x y contact} {
         topc $top botc [expr {1 - $top}] conn_gates 1 viagate 0]
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
+}
+
+# length next to a strip's exit that carries more than one narrow strip can
+proc exit_zone {finger strip_current} {
+    global strip_ma exit_margin
+    if {$strip_current <= $strip_ma} {return 0.0}
+    return [snap [expr {$finger * (1.0 - $strip_ma / $strip_current) + $exit_margin}]]
 }
 
 proc strip_x {center fingers pitch index} {
@@ -100,12 +110,15 @@ foreach name {hp lp} {
     if {2 * $peak_finger > 2 * $strip_ma} {
         error "$name common-source strip over its current limit"
     }
+    set cell(cs_zone) [exit_zone $cell(cs_finger) [expr {2 * $peak_finger}]]
     set unit_cg [expr {double($cell(cg_width)) / $cell(cs_units)}]
     if {abs($unit_cg - double($cell(rep_cg_width)) / $cell(rep_units)) > 1e-6} {
         error "$name replica cascode is not scaled with its common source"
     }
     set finger_limit [expr {$hv_strip_ma * $cell(cg_width) / (2.0 * $cell(peak_ma))}]
     lassign [split_fingers $unit_cg $finger_limit] cell(cg_fingers) cell(cg_finger)
+    set cg_strip_ma [expr {2.0 * $cell(peak_ma) * $cell(cg_finger) / $cell(cg_width)}]
+    set cell(cg_zone) [exit_zone $cell(cg_finger) $cg_strip_ma]
     set cs_span [expr {$cell(cs_fingers) * $lv_pitch + 2 * $diff_end}]
     set cg_span [expr {$cell(cg_fingers) * $hv_pitch + 2 * $diff_end}]
     set cell(pitch) [snap [expr {max($cs_span, $cg_span) + $unit_gap}]]
@@ -131,7 +144,8 @@ set cs_top [expr {max($hp(cs_finger), $lp(cs_finger))}]
 set tie_y [expr {$cs_top + 1.6}]
 set cg_bottom [expr {$cs_top + 3.2}]
 set cg_top [expr {$cg_bottom + max($hp(cg_finger), $lp(cg_finger))}]
-set xline_y [dict create P [expr {$cs_top + 0.6}] N [expr {$cs_top + 1.3}] R [expr {$cs_top + 2.0}]]
+# the replica line runs between the two sides, because the sides swing in antiphase
+set xline_y [dict create P [expr {$cs_top + 0.45}] R [expr {$cs_top + 1.4}] N [expr {$cs_top + 2.35}]]
 
 # buses below the rows
 set vss_band {-1.8 -0.8}
@@ -157,14 +171,14 @@ proc bus_y {cell net} {
 }
 
 # strip from a device edge to a bus, with a via2 on the bus
-proc strip_to {x from net cell width {parallel 0}} {
+proc strip_to {x from net cell width {parallel 0} {reach 0.5}} {
     set to [bus_y $cell $net]
     set half [expr {$width / 2.0}]
     if {$to < $from} {
         set low [expr {$to - 0.3}]
-        set high [expr {$from + 0.5}]
+        set high [expr {$from + $reach}]
     } else {
-        set low [expr {$from - 0.5}]
+        set low [expr {$from - $reach}]
         set high [expr {$to + 0.3}]
     }
     rect m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
@@ -199,13 +213,16 @@ proc draw_cell {name x0} {
         for {set k 0} {$k <= $fingers} {incr k} {
             set sx [strip_x $center $fingers $lv_pitch $k]
             set half [expr {$lv_strip / 2.0}]
+            # sources leave downwards and drains upwards, so the widened ends never face each other
+            set zone [expr {max($c(cs_zone), 0.6)}]
             if {$kind eq "D" || $k % 2 == 0} {
-                strip_to $sx $c(cs_finger) VSS $name $lv_strip 1
-                rect via2 [expr {$sx - $half}] 0.1 [expr {$sx + $half}] [expr {$c(cs_finger) - 0.1}]
+                strip_to $sx $zone VSS $name $lv_strip 1 0
+                rect via2 [expr {$sx - $half}] 0.1 [expr {$sx + $half}] [expr {$zone - 0.1}]
             } else {
-                rect via2 [expr {$sx - $half}] 0.1 [expr {$sx + $half}] [expr {$c(cs_finger) - 0.1}]
-                rect m2 [expr {$sx - $half}] 0.03 [expr {$sx + $half}] [expr {$cs_top + 1.1}]
-                rect m3 [expr {$sx - $half}] 0.03 [expr {$sx + $half}] [expr {$cs_top + 0.6}]
+                set low [expr {$c(cs_finger) - $zone}]
+                rect via2 [expr {$sx - $half}] [expr {$low + 0.1}] [expr {$sx + $half}] [expr {$c(cs_finger) - 0.1}]
+                rect m2 [expr {$sx - $half}] $low [expr {$sx + $half}] [expr {$cs_top + 1.1}]
+                rect m3 [expr {$sx - $half}] $low [expr {$sx + $half}] [expr {$cs_top + 0.6}]
                 rect via2 [expr {$sx - $half}] [expr {$cs_top + 0.6}] [expr {$sx + $half}] [expr {$cs_top + 1.0}]
             }
         }
@@ -218,11 +235,12 @@ proc draw_cell {name x0} {
             for {set k 0} {$k <= $fingers} {incr k} {
                 set sx [strip_x $center $fingers $hv_pitch $k]
                 set half [expr {$hv_strip / 2.0}]
+                set zone [expr {max($c(cg_zone), 0.4)}]
                 if {$k % 2 == 0} {
-                    rect m2 [expr {$sx - $half}] [expr {$cs_top + 1.5}] [expr {$sx + $half}] [expr {$cg_high - 0.03}]
+                    rect m2 [expr {$sx - $half}] [expr {$cs_top + 1.5}] [expr {$sx + $half}] [expr {$cg_bottom + $zone}]
                     rect via2 [expr {$sx - $half}] [expr {$cs_top + 2.2}] [expr {$sx + $half}] [expr {$cs_top + 2.7}]
                 } else {
-                    strip_to $sx $cg_bottom [dict get $c(taps) $kind] $name $hv_strip
+                    strip_to $sx [expr {$cg_high - $zone}] [dict get $c(taps) $kind] $name $hv_strip 0 0
                 }
             }
             # plate joining the drains below to the sources above, tied to its side's line
