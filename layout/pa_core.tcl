@@ -142,10 +142,10 @@ set lp(hold) HOLD_LP
 # rows: common-source diffusion from y = 0, ties between the rows
 set cs_top [expr {max($hp(cs_finger), $lp(cs_finger))}]
 set tie_y [expr {$cs_top + 1.6}]
-set cg_bottom [expr {$cs_top + 3.2}]
+set cg_bottom [expr {$cs_top + 4.2}]
 set cg_top [expr {$cg_bottom + max($hp(cg_finger), $lp(cg_finger))}]
 # the replica line runs between the two sides, because the sides swing in antiphase
-set xline_y [dict create P [expr {$cs_top + 0.45}] R [expr {$cs_top + 1.4}] N [expr {$cs_top + 2.35}]]
+set xline_y [dict create P [expr {$cs_top + 0.45}] R [expr {$cs_top + 1.9}] N [expr {$cs_top + 3.35}]]
 
 # buses below the rows
 set vss_band {-1.8 -0.8}
@@ -246,8 +246,8 @@ proc draw_cell {name x0} {
             # plate joining the drains below to the sources above, tied to its side's line
             set left [expr {$x + 0.6}]
             set right [expr {$x + $c(pitch) - 0.6}]
-            rect m3 $left [expr {$cs_top + 0.4}] $right [expr {$cs_top + 2.8}]
             set line [dict get $xline_y $kind]
+            rect m3 $left [expr {$cs_top + 0.4}] $right [expr {max($line + 0.45, $cs_top + 2.8)}]
             rect via3 [expr {$left + 0.2}] $line [expr {$right - 0.2}] [expr {$line + 0.35}]
         }
         set x [expr {$x + $c(pitch)}]
