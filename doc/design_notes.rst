@@ -199,3 +199,34 @@ LP output short at ss_hot, cascode widened
 ------------------------------------------
 
 With +10 dBm available at ss_hot (1.6 V, 1.08 V, 105 C), a run of the lp_pae deck with the input held gave 7.30 dBm out with the 500 um LP cascode, its drain trough at 0.97 V and the inner node down to 0.12 V, so the cascode, not the common-source device, sets the LP knee there as it does in HP mode. A 1200 um cascode gave 9.28 dBm, trough 0.88 V and inner node 0.17 V, about 2 dB more but still short of 10 dBm with less output than input, which puts the LP efficiency near zero at that corner whatever the input search finds. The LP slice already swings from 0.03 to 0.98 V there, so the remaining gain has to come from the LP cell. The cascode was not widened, because the drawn core would have to be redrawn for a row that the change does not meet, and lp_pae at the slow corners stays on the pending list.
+
+Inner-node wiring of the drawn core
+-----------------------------------
+
+The first extraction of the drawn core put 1.21 pF from XHP_P to VSS, 0.38 pF to TAP_HP_P and 0.25 pF to XHP_N (XHP_N alike), and hp_pae at tt lost about 1 dB of output against the schematic core. Almost none of this was in the long buses. Each common-source finger has a source strip and a drain strip 0.23 um apart on Metal1, Metal2 and Metal3 over its whole length, and the 360 fingers a side give about 1800 um of such a run. The cascode fingers repeat the pattern between the inner node and the tap. The rest came from the side lines of P, N and the replica, which ran 0.25 um apart along the whole array.
+
+A strip collects its current evenly along the finger, so only the stretch next to its exit carries more than the generator's 0.2 um Metal2 can take (0.6 mA). The drawn strips are now widened, and reinforced with Metal3 in the common source, only over that stretch plus 0.25 um. Sources leave downwards and drains upwards, so the widened ends of neighbouring strips never face each other. The replica line runs between the P and N lines, 1 um from each, because the two sides swing in antiphase and the replica node holds still.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XHP_P to
+     - First drawing
+     - Now
+   * - VSS
+     - 1207 fF
+     - 717 fF
+   * - TAP_HP_P
+     - 377 fF
+     - 190 fF
+   * - XHP_N
+     - 252 fF
+     - 59 fF
+   * - XRHP
+     - 34 fF
+     - 89 fF
+   * - all nets
+     - 1943 fF
+     - 1127 fF
+
+What remains to VSS is mostly the generator's own Metal1 (0.3 um, 0.21 um apart) and Metal2 on every source and drain contact, which the current needs over the whole finger. Folding the row into several rows would not remove it, because the run between strips scales with the device width and not with the floorplan.

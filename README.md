@@ -34,7 +34,7 @@ Every figure below is from a `signoff sim` run, made while the design stood as c
 | stress_hv at 2.0 V and 1.32 V | 3.0 V max | 2.11 V | 2.05 V | 2.29 V | 2.10 V | stress, schematic |
 | hp_p1db | 14 dBm min | 11.97 dBm | 8.99 dBm | no value (trim failed) | 13.85 dBm | model |
 | model_agreement | 0.5 dB max | 0.40 dB | | | | model against schematic |
-| hp_pae with the extracted core | 25% min | 14.1% (13.02 dBm) | | | | hp_pae, extracted pa_core |
+| hp_pae with the extracted core | 25% min | 17.8% (13.88 dBm) | | | | hp_pae, extracted pa_core |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | logic (Icarus) |
 | flow_routed, slack slow and fast, derate | 0, 0 ns min, 5% | 0, 0.438 ns, 0.155 ns, 5% | | | | flow (OpenROAD) |
 
@@ -42,7 +42,7 @@ Every figure below is from a `signoff sim` run, made while the design stood as c
 
 The PA core (pa_core: both cascode cells, their replicas, the gate-disable and hold switches) is drawn in Magic Tcl by `layout/pa_core.tcl`, with the common-source units of each cell and its replica interleaved about a common centroid between dummies. `make layout` writes `build/layout/pa_core.mag` and `.gds`, and `make plots` draws `doc/pa_core_layout.png` from the GDS.
 
-Magic extracts one device per finger, 2926 in all (1400 sg13_lv, 1526 sg13_hv), which would slow every bench of the macro far beyond its schematic time. `make reduced` therefore extracts the flattened core with Magic (capacitance only) and folds the fingers of each parallel bank into as many multi-finger kit devices as the schematic has instances on the same nets, because the kit draws mismatch once per instance. Widths, finger counts and junction areas and perimeters are summed. The result, `build/reduced/pa_core.spice`, holds 63 devices (the 62 of the schematic and one bank of shorted dummies) and all 140 wiring capacitors (10.08 pF). Both configurations name it as the extracted core, so sign-off matches it against the schematic and every bench of the macro simulates it.
+Magic extracts one device per finger, 2926 in all (1400 sg13_lv, 1526 sg13_hv), which would slow every bench of the macro far beyond its schematic time. `make reduced` therefore extracts the flattened core with Magic (capacitance only) and folds the fingers of each parallel bank into as many multi-finger kit devices as the schematic has instances on the same nets, because the kit draws mismatch once per instance. Widths, finger counts and junction areas and perimeters are summed. The result, `build/reduced/pa_core.spice`, holds 63 devices (the 62 of the schematic and one bank of shorted dummies) and all 140 wiring capacitors (7.49 pF). Both configurations name it as the extracted core, so sign-off matches it against the schematic and every bench of the macro simulates it.
 
 | Result | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Magic extracts one device per finger, 2926 in all (1400 sg13_lv, 1526 sg13_hv), 
 | HP cell current at 0.45 V of gate bias | | 16.81 mA | 12.63 mA | 1.14 mA | 23.51 mA | same run |
 | DRC, LVS | 0 errors, match | 0, 62 devices match | | | | same run |
 
-With the extracted core, hp_pae at tt gives 13.02 dBm and 14.1% PAE, against 13.97 dBm and 18.0% with the schematic core (both `signoff sim signoff/jactap.toml hp_pae --corner tt`, the second with `--schematic`). The drawn core adds about 1.2 pF of wiring from each HP cascode midpoint (XHP_P, XHP_N) to VSS, which the schematic core lacks. On the shared machine the folded core simulated at about the speed of the schematic core (4.1 min of ngspice against 4.2 min), and `signoff sim` adds about 50 s to extract and match the layout.
+With the extracted core, hp_pae at tt gives 13.88 dBm and 17.8% PAE, against 14.27 dBm and 18.9% with the schematic core (both `signoff sim signoff/jactap.toml hp_pae --corner tt`, the second with `--schematic`). The drawn core adds 0.72 pF of wiring from each HP cascode midpoint (XHP_P, XHP_N) to VSS and 1.13 pF to all nets, most of it the source and drain metal inside the common-source fingers (design notes, section "Inner-node wiring of the drawn core"). On the shared machine the folded core simulated at about the speed of the schematic core (4.1 min of ngspice against 4.2 min), and `signoff sim` adds about 50 s to extract and match the layout.
 
 ## Commands
 
