@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic check blocks test main clean
+.PHONY: all netlists logic check blocks test main crossings clean
 
 all: netlists logic
 
@@ -47,6 +47,25 @@ blocks: netlists
 
 main: all
 	signoff sim signoff/jactap.toml chip --corner tt
+
+# crossings run outside CI, one bench a target and its corners in turn, because two runs of
+# the same bench share one signoff folder; --samples 0 leaves out the mismatch rows of cal
+CROSSINGS := sf fs ff_hot_low ss_cold_high ff_wcs ss_bcs
+CROSSING_BENCHES := lp_pae hp_pae cal
+
+crossings: all
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	$(MAKE) -j2 $(CROSSING_BENCHES:%=crossing-%)
+	tclsh crossings/table.tcl build/crossings build/crossings/table.md
+
+crossing-%:
+	@for corner in $(CROSSINGS); do \
+	  echo "$* at $$corner"; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$*.$$corner.status; \
+	done
 
 clean:
 	rm -rf build spec .spiceinit
