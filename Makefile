@@ -28,6 +28,7 @@ check:
 	tclsh tests/compression_test.tcl
 	tclsh tests/stress_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/crossings_test.tcl
 
 test: all check
 	@status=0; \
