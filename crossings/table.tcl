@@ -46,9 +46,13 @@ proc parse_run {text bench corner} {
         dict set result fault $summary
         return $result
     }
+    # a figure printed more than once in a run (a search loop) comes as least..greatest
     foreach {-> name value} $pairs {
-        if {![string is double -strict $value]} {
-            dict set result fault "$name=$value"
+        set ends [split [string map {.. |} $value] |]
+        foreach end $ends {
+            if {![string is double -strict $end] || [llength $ends] > 2} {
+                dict set result fault "$name=$value"
+            }
         }
         dict set result figures $name $value
     }
@@ -56,10 +60,15 @@ proc parse_run {text bench corner} {
 }
 
 proc cell {value} {
-    if {[string is double -strict $value]} {
-        return [format %.4g $value]
+    set ends {}
+    foreach end [split [string map {.. |} $value] |] {
+        if {[string is double -strict $end]} {
+            lappend ends [format %.4g $end]
+        } else {
+            lappend ends $end
+        }
     }
-    return $value
+    return [join $ends " to "]
 }
 
 # the tests source this file for its procedures

@@ -31,6 +31,14 @@ check "crash fails" [expr {[dict get $run fault] ne ""}]
 set run [parse_run "hp_pae fs: code_hp=33, pae_pct=none" hp_pae fs]
 check "missing figure fails" [string match "pae_pct=none" [dict get $run fault]]
 
+# a figure of a search loop, printed once a pass
+set run [parse_run "lp_pae sf: pout=0.0093558..0.0099832, ivpa=-0.030001..-0.029064, pae_pct=11.741" lp_pae sf]
+check "range: no fault" [expr {[dict get $run fault] eq ""}]
+check "range: kept" [expr {[dict get $run figures ivpa] eq "-0.030001..-0.029064"}]
+check "range: cell" [expr {[cell [dict get $run figures pout]] eq "0.009356 to 0.009983"}]
+set run [parse_run "lp_pae sf: pout=0.1..x" lp_pae sf]
+check "broken range fails" [expr {[dict get $run fault] eq "pout=0.1..x"}]
+
 # empty and garbled logs
 check "empty log fails" [expr {[dict get [parse_run "" cal sf] fault] ne ""}]
 set run [parse_run "cal sf: done in fifteen microseconds" cal sf]
