@@ -59,7 +59,7 @@ crossings: all
 	@mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
 	$(MAKE) -j2 $(CROSSING_BENCHES:%=crossing-%)
-	tclsh crossings/table.tcl build/crossings build/crossings/table.md
+	tclsh crossings/table.tcl build/crossings build/crossings/table.md "$(CROSSING_BENCHES)"
 
 crossing-%:
 	@for corner in $(CROSSINGS); do \

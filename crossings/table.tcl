@@ -73,14 +73,13 @@ proc cell {value} {
 
 # the tests source this file for its procedures
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh crossings/table.tcl RUNDIR TABLE"
+    if {[llength $argv] ni {2 3}} {
+        puts stderr "usage: tclsh crossings/table.tcl RUNDIR TABLE ?BENCHES?"
         exit 2
     }
-    lassign $argv folder table_path
+    lassign $argv folder table_path benches
 
     set corners [corners_of crossings/crossings.toml]
-    set benches {}
     foreach path [lsort [glob -nocomplain -directory $folder *.status]] {
         set bench [lindex [split [file tail $path] .] 0]
         if {$bench ni $benches} {
@@ -125,6 +124,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 if {$row ni $row_names} {
                     lappend row_names $row
                     set limits($row) [lindex $verdict 1]|[lindex $verdict 2]
+                    set row_bench($row) $bench
                 }
             }
             foreach name [dict keys [dict get $run figures]] {
@@ -149,13 +149,15 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         lassign [split $limits($row) |] unit limit
         set line "| $row | $unit | $limit |"
         foreach corner $corners {
-            set text "run failed"
-            foreach bench $benches {
-                set found [dict get $runs($bench,$corner) rows]
-                if {[dict exists $found $row]} {
-                    lassign [dict get $found $row] value - - status
-                    set text "[cell $value] $status"
-                }
+            set run $runs($row_bench($row),$corner)
+            set found [dict get $run rows]
+            if {[dict exists $found $row]} {
+                lassign [dict get $found $row] value - - status
+                set text "[cell $value] $status"
+            } elseif {[dict get $run fault] eq "not run"} {
+                set text "not run"
+            } else {
+                set text "run failed"
             }
             append line " $text |"
         }
