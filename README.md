@@ -49,6 +49,8 @@ Run the tests: the unit tests of the project's own measurement code, then sign-o
 
 `make blocks` runs the design testbenches of the leaf cells outside sign-off.
 
+`make crossings` runs hp_pae, cal and lp_pae at the six crossing corners of `crossings/crossings.toml`, outside CI and two runs at a time, and writes `build/crossings/table.md`. The crossings and their last results are in the reference document Crossing corners.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list, so jactap is not signed off yet. The build also needs ngspice with d_cosim and Icarus Verilog, xschem, Yosys and OpenROAD with the stock OpenROAD flow (`$FLOW_HOME`), tclsh, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs tclsh from Debian's packages where it is missing.
