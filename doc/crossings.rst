@@ -178,7 +178,7 @@ The figures below are from one ``make crossings`` run on commit af2566b of the d
      - 10 dBm not reached, missed
      - 11.96%, met
      - 12.91%, met
-     - not run
+     - 10.14%, met
    * - LP output reached, input
      - lp_pae
      - (information)
@@ -187,7 +187,7 @@ The figures below are from one ``make crossings`` run on commit af2566b of the d
      - 9.01, 11.97 dBm
      - 10.00, -0.62 dBm
      - 10.00, 0.84 dBm
-     - not run
+     - 9.99, 4.28 dBm
 
 
 
@@ -198,4 +198,4 @@ hp_pae misses its 25% at every crossing, as it does at the locked corners. The c
 
 lp_pae at ff_hot_low gives no efficiency, because the LP output saturates at 9.01 dBm with +11.97 dBm available and the input search cannot reach 10.0 dBm. The LP slice on 1.08 V at 105 C gives its cell too little swing, as at ss_hot.
 
-The calibration holds at every crossing that was run. Both quiescent currents stay within 8% of their targets, both codes stay clear of 0 and 63 (ERR low), and READY rises 15.4 us after EN.
+The calibration holds at every crossing. Both quiescent currents stay within 8% of their targets, both codes stay clear of 0 and 63 (ERR low), and READY rises 15.4 us after EN.
