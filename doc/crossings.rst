@@ -179,7 +179,7 @@ The figures below are from one ``make crossings`` run on commit af2566b of the d
      - 11.96%, met
      - 12.91%, met
      - 10.14%, met
-   * - LP output reached, input
+   * - LP output and input available
      - lp_pae
      - (information)
      - 9.99, 2.49 dBm
