@@ -6,8 +6,8 @@ chip: jactap from enable, both calibrations by the logic, then high-power and lo
 
 * trapezoidal steps keep the 1.8 GHz swing undamped and run several times faster than gear; the step is left
 * to the default truncation control, because a looser one read the HP burst 0.6 dB low
-* steps of at most 1 ns carry the calibration, and the truncation control alone shortens them in the bursts:
-* the hp_pae deck at tt read 0.03 dB low that way against fixed 20 ps steps
+* steps of at most 0.1 ns throughout: with 1 ns the calibration alone took 4.5 min, but the truncation control
+* then took 38 min over the two bursts
 .option method=trap reltol=1e-3
 
 VPA vpa 0 {vdd}
@@ -35,7 +35,7 @@ xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
 set num_threads=1
 set noaskquit
 save v(rfout_p) v(rfout_n) v(ready) v(err) v(xdut.hp_on) v(xdut.lp_on) v(en)
-tran 1n 23.1u
+tran 0.1n 23.1u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let pload = (v(rfout_p)-v(rfout_n))^2/50

@@ -230,3 +230,24 @@ A strip collects its current evenly along the finger, so only the stretch next t
      - 1127 fF
 
 What remains to VSS is mostly the generator's own Metal1 (0.3 um, 0.21 um apart) and Metal2 on every source and drain contact, which the current needs over the whole finger. Folding the row into several rows would not remove it, because the run between strips scales with the device width and not with the floorplan.
+
+Calibration decisions before the gate bias settled
+--------------------------------------------------
+
+With every phase one or two cycles long, the cal bench at ss_cold (schematic) ended with ERR high and both cells off. At the check strobe at the final code (code 35, 9.853 us), 0.25 us after a one-LSB step down from 36, VB_HP was still 0.43 LSB above its settled value, so the replica read above IREF and the check failed. Bit 3 at 0.75 us also left 0.31 LSB at code 40. The HP phases were lengthened to four cycles for bit 5, three for bits 4 and 3 and two for the rest and for both checks, which moves READY from edge 30 to edge 34 (16.9 us). The largest residual at a strobe is then 0.012 LSB (HP) and 0.034 LSB (LP) at tt, and 0.089 and 0.074 LSB at ss_cold.
+
+The first residual figure compared VB at each strobe with a copy of the DAC stepped through all 64 codes every 300 ns. That copy had not settled after multi-bit carries (10 to 11, 31 to 32, 35 to 36), so code 36 read as 34.07 LSB and the figure came out near 2 LSB at both corners. The reference is now four copies of the DAC, each holding its 16 codes for 1.4 us in Gray order.
+
+Switch-on kick through the coupling capacitor
+---------------------------------------------
+
+Waking the slice one cycle before releasing the gate did not remove the kick at first. The slice's header turned on within 1 to 2 ns, before the slice's bias had come up, so its output jumped toward V12 and pushed about 12 mA through the 20 pF coupling capacitor, more than the 20/0.45 um gate switch could sink. VB_HP went from 0.17 to 0.64 V and the HP cell drew 202 mA for about 7 ns (cal, tt). The header now turns on through a resistor (44 kohm HP, 150 kohm LP), so the output rises to its rest level over about 100 ns, and the overshoot is 0.00% at tt and -0.01% at ss_cold.
+
+The slow header then kept the old slice supplied after its bias was cut at a change of MODE, and its outputs rose into the old cell's gates: at ss_cold VB_HP went from 0.517 to 0.648 V and the centre-tap current from 15.9 to 181 mA 14 ns after HP_ON fell, for about 30 ns. A PMOS on each header gate, driven by HP_ON or LP_ON, now turns the header off at once, and only the turn-on is slow.
+
+After release the HP gates charge from VSS. A switch across each 5 kohm feed, closed for the first cycle, was meant to cut the 220 ns time constant, but the discharged gates then load the DAC output: VB_HP fell to 0.049 V at 17.62 us, and the HP current was 1.39 mA at 17.8 us, 10.8 mA at 18.0 us and within 2% at 1.01 us after release (1.41 us at ss_cold), against 0.5 us. The DAC's own output resistance (about 2.2 kohm) and its current now set the time, and a precharge of the gates from a stiffer source is the likely fix. The chip bench starts its HP burst 2 us after the release.
+
+Chip bench time
+---------------
+
+The chip bench ran every step at 0.1 ns or less over the whole calibration, 27 minutes a corner. With steps of at most 1 ns, the same deck without rf took 4.5 min at tt (23.1 us, the logic acting), but with its two 0.4 us bursts it took 42.5 min (signoff sim, tt, schematic, HP output 14.49 dBm), because the truncation control shortened and rejected steps far more in the bursts than a fixed 0.1 ns limit does. The 0.1 ns limit was restored, and the bench stays near 30 minutes a corner. A limit that changes between the calibration and the bursts is what the bench needs, and ngspice's transient analysis has one limit for the whole run.
