@@ -143,5 +143,5 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 |---|---|---|
 | inverted_compare | the logic keeps a bit on the opposite comparator decision | logic_bench |
 | swapped_latch_inputs | replica mirror and IREF copy on the opposite latch sides | iq_hp (codes end on 0, ERR rises, cells stay off) |
-| small_hp_coupling | HP coupling capacitors drawn at a hundredth of their area, which also moves the model's HP output | main_tt |
+| small_hp_coupling (not run) | HP coupling capacitors drawn at a hundredth of their area, which also moves the model's HP output | none yet: main_tt caught it, but the chip rerun took CI past its time, and no model row passes yet (pending list) |
 | open_hold_source | the source strap of each replica hold switch reaches the VSS bus on Metal2 without its via | LVS of pa_core (two open sg13_hv sources) |
