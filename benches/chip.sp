@@ -1,4 +1,4 @@
-chip: jactap from enable, both calibrations by the logic, then high-power and low-power bursts
+chip: jactap from enable, both calibrations by the logic, then a high-power burst
 .include $ROOT/spice/jactap_analog.spice
 .include $ROOT/spice/jactap.spice
 .include $ROOT/benches/lib/rf_source.spice
@@ -7,7 +7,7 @@ chip: jactap from enable, both calibrations by the logic, then high-power and lo
 * trapezoidal steps keep the 1.8 GHz swing undamped and run several times faster than gear; the step is left
 * to the default truncation control, because a looser one read the HP burst 0.6 dB low
 * steps of at most 0.1 ns throughout: with 1 ns the calibration alone took 4.5 min, but the truncation control
-* then took 38 min over the two bursts
+* then took 38 min over two bursts
 .option method=trap reltol=1e-3
 
 VPA vpa 0 {vdd}
@@ -17,15 +17,15 @@ IREF v12 iref 50u
 * 2 MHz clock, enable and mode through 100 ohm with 2 ns edges
 VCLK clk_s 0 PULSE(0 {v12} 100n 2n 2n 248n 500n)
 VEN en_s 0 PWL(0 0 200n 0 202n {v12})
-VMODE mode_s 0 PWL(0 {v12} 20.1u {v12} 20.102u 0)
+VMODE mode_s 0 DC {v12}
 RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
 
-* 0 dBm available, in one burst 2 us after the high-power gate is released at READY and one 0.6 us after the
-* low-power gate is released, each after its cell's current has settled (the cal bench prints the settling
-* times); the envelope is a pwl source so that the solver places breakpoints at each burst
-VEMF emf 0 PWL(0 0 19.6u 0 19.605u 0.3162 20u 0.3162 20.005u 0 22.7u 0 22.705u 0.3162 23.1u 0.3162)
+* 0 dBm available, in one burst 2 us after the high-power gate is released at READY, once the cell's current
+* has settled (the cal bench prints the settling time and runs the change of MODE); the envelope is a pwl
+* source so that the solver places breakpoints at the burst
+VEMF emf 0 PWL(0 0 19.6u 0 19.605u 0.3162 20u 0.3162)
 xsource emf rfin_p rfin_n rf_source
 RL rfout_p rfout_n 50
 
@@ -34,32 +34,24 @@ xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
 .control
 set num_threads=1
 set noaskquit
-save v(rfout_p) v(rfout_n) v(ready) v(err) v(xdut.hp_on) v(xdut.lp_on) v(en)
-tran 0.1n 23.1u
+save v(rfout_p) v(rfout_n) v(ready) v(err) v(xdut.hp_on) v(en)
+tran 0.1n 20.01u
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let pload = (v(rfout_p)-v(rfout_n))^2/50
 meas tran pout_hp avg pload from=19.9u to=20u
-meas tran pout_lp avg pload from=23u to=23.1u
 meas tran hp_on_min min v(xdut.hp_on) from=19.6u to=20u
-meas tran lp_on_min min v(xdut.lp_on) from=22.7u to=23.1u
-meas tran err_max max v(err) from=19.6u to=23.1u
+meas tran err_max max v(err) from=19.6u to=20u
 
 let ready_us = (t_ready - t_en)*1e6
 let hp_pout_dbm = 10*log10(pout_hp/1m)
-let lp_pout_dbm = 10*log10(pout_lp/1m)
 
 * a burst that missed its cell gives no output figure
 if hp_on_min lt 0.6 or err_max gt 0.6
   echo "chip: the high-power cell was not on through its burst, or ERR rose"
   let hp_pout_dbm = -100
 end
-if lp_on_min lt 0.6 or err_max gt 0.6
-  echo "chip: the low-power cell was not on through its burst, or ERR rose"
-  let lp_pout_dbm = -100
-end
 echo "ready_us = $&ready_us"
 echo "hp_pout_dbm = $&hp_pout_dbm"
-echo "lp_pout_dbm = $&lp_pout_dbm"
 .endc
 .end

@@ -13,12 +13,12 @@ jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG1
 
 ## Results
 
-Every figure below is from a `signoff sim` run of the named bench at tt, made on the design as committed here, with the schematic netlists of every block except where the view says extracted, and the logic co-simulated where the bench runs it. The other corners are judged by the whole `signoff run` of CI, and every row that fails there stands in `signoff/pending` with its best figure. The LP output of the chip bench is printed for information and has no row.
+Every figure below is from a `signoff sim` run of the named bench at tt, made on the design as committed here, with the schematic netlists of every block except where the view says extracted, and the logic co-simulated where the bench runs it. The other corners are judged by the whole `signoff run` of CI, and every row that fails there stands in `signoff/pending` with its best figure. The chip bench now runs the HP burst alone, because its LP burst and change of MODE took it past the time CI allows, and the cal bench runs the change of MODE.
 
 | Row | Limit | tt | Bench, view |
 |---|---|---|---|
 | main_tt, main: HP output at 0 dBm available, whole macro from EN | 14 dBm min | 14.49 dBm | chip, schematic (1 ns steps) |
-| LP output of the chip bench at 0 dBm available | (information) | 8.10 dBm | chip, schematic |
+| LP output at 0 dBm available, from the earlier chip deck with an LP burst | (information) | 8.10 dBm | chip, schematic |
 | hp_pae | 25% min | 18.9% (14.27 dBm, 136 mW) | hp_pae, schematic |
 | hp_pae with the drawn core | 25% min | 17.8% (13.88 dBm) | hp_pae, extracted pa_core |
 | HP drain trough, cascode drop there, inner-node peak | (information) | 0.59 V, 0.49 V, 1.42 V | hp_pae, schematic |
@@ -56,7 +56,7 @@ With the extracted core, hp_pae at tt gives 13.88 dBm and 17.8% PAE, against 14.
 
 ## Commands
 
-Set-up on a fresh machine needs nothing beyond the tools below. Run the whole-circuit bench at typical (the macro from EN, both calibrations by the logic, then an HP and an LP burst):
+Set-up on a fresh machine needs nothing beyond the tools below. Run the whole-circuit bench at typical (the macro from EN, both calibrations by the logic, then an HP burst):
 
     make main
 
@@ -120,7 +120,7 @@ Each figure is the time of one `signoff sim` run of the bench at tt on this proj
 
 | Bench | Time at tt | What it runs |
 |---|---|---|
-| chip | about 30 min (27 min for the earlier 19.5 us deck; 42.5 min with 1 ns steps) | the macro from EN with the logic, 23.1 us with two 0.4 us bursts |
+| chip | over 60 min under the full load of CI on 0.1 ns steps with two bursts (23.1 us), 42.5 min alone on 1 ns steps | the macro from EN with the logic, 20 us with one 0.4 us HP burst |
 | cal | about 7 min | the macro from EN with the logic and four reference DACs, RF idle, 25 us |
 | cal_vpa | about 7 min | cal with VPA ramping after EN |
 | hp_pae | 3 to 5 min | DC trim search, then 500 ns at 0 dBm available |
