@@ -204,13 +204,13 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U8
      - The chip bench took 27 minutes a corner on 0.1 ns steps.
      - serious
-     - Steps of at most 1 ns, with the truncation control alone shortening them in the bursts.
-     - chip CPU time in the README
+     - Open. Steps of at most 1 ns took 42.5 min at tt, because the truncation control alone then carries the bursts, so the 0.1 ns limit stays. The bench now ends after its HP burst at 20 us and is allowed 100 minutes.
+     - chip CPU time in the README; pending list
    * - U9
      - The fault meant to move the model named a chip-bench row.
      - minor
-     - The fault names a model row.
-     - signoff run, the fault's row
+     - Open. No model row passes yet, so no model row can catch the fault, and its chip rerun took CI past its time. The fault is not run and stands on the pending list.
+     - pending list
    * - U10
      - Each cell's switch-on kicked its gate through the coupling capacitor, 300 mA for 80 ns.
      - serious
