@@ -189,7 +189,7 @@ proc main {} {
     }
     write_deck reference "model reference: jactap_analog at 0 dBm available" {} reference.sp $levels
     lassign [fit::read_line [simulate reference] reference 3] code reference ivpa
-    puts [format "reference: schematic transistors (the core layout is not drawn yet), code %d, %.3f dBm" \
+    puts [format "reference: schematic transistors (the macro benches use the schematic core), code %d, %.3f dBm" \
         [expr {int($code)}] $reference]
     puts [format "hp_pout_err_db = %.3f" [expr {abs($pout - $reference)}]]
 }

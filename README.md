@@ -34,11 +34,12 @@ Every figure below is from a `signoff sim` run of the named bench at tt, made on
 | hp_k, lp_k (least Rollett K, 0.1 to 6 GHz) | 1 min | 20.9, 53.0 | stability, schematic |
 | hp_delta, lp_delta (largest abs Delta) | 1 max | 0.26, 0.32 | stability, schematic |
 | stress_lv, stress_hv at 2.0 V and 1.32 V | 1.5 V, 3.0 V max | 2.11 V, 2.28 V | stress, schematic |
-| hp_p1db | 14 dBm min | 10.53 dBm | model (trim code 33, 16.14 mA) |
+| hp_p1db | 14 dBm min | 11.32 dBm (8.14 ss_hot, 13.82 ff_cold) | model (trim code 33, 16.14 mA), CI run |
+| model_agreement | 0.5 dB max | 1.15 dB (13.20 against 14.35 dBm) | model against schematic, CI run |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | logic (Icarus) |
 | flow_routed, slack slow and fast, derate | 0, 0 ns min, 5% | 0, 0.432 ns, 0.148 ns, 5% | flow (OpenROAD) |
 
-The model bench ran out of its time at tt on a loaded machine before its transistor reference, so model_agreement has no figure from these runs. The crossing runs are in the reference document Crossing corners, made before the calibration repairs.
+The two model rows are from the CI run on a clean clone of the commit before the chip deck was shortened. The crossing runs are in the reference document Crossing corners, made before the calibration repairs.
 
 ## Drawn core
 
