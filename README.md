@@ -19,12 +19,12 @@ Every figure below is from a `signoff sim` run of the named bench at tt, made on
 |---|---|---|---|
 | main_tt, main: HP output at 0 dBm available, whole macro from EN | 14 dBm min | 14.49 dBm | chip, schematic (1 ns steps) |
 | LP output at 0 dBm available, from the earlier chip deck with an LP burst | (information) | 8.10 dBm | chip, schematic |
-| hp_pae | 25% min | 18.9% (14.27 dBm, 136 mW) | hp_pae, schematic |
+| hp_pae | 25% min | 18.9% (14.27 dBm, 136 mW); 11.0% ss_hot, 18.5% ss_cold, 23.3% ff_cold | hp_pae, schematic; corners from the CI run |
 | hp_pae with the drawn core | 25% min | 17.8% (13.88 dBm) | hp_pae, extracted pa_core |
 | HP drain trough, cascode drop there, inner-node peak | (information) | 0.59 V, 0.49 V, 1.42 V | hp_pae, schematic |
 | HP slice DC output, trough, 1.2 V rail power | (information) | 0.37 V, 0.10 V, 49.4 mW | hp_pae, schematic |
-| lp_pae at 10 dBm output | 8% min (12% stretch) | 11.56% | lp_pae, schematic |
-| iq_hp, iq_lp after calibration | 14.72 to 17.28 mA, 3.68 to 4.32 mA | 16.14 mA, 3.97 mA | cal, schematic |
+| lp_pae at 10 dBm output | 8% min (12% stretch) | 11.56%; 11.45% ff_cold; 10 dBm not reached at ss_hot (7.14 dBm) and ss_cold (9.88 dBm) | lp_pae, schematic; corners from the CI run |
+| iq_hp, iq_lp after calibration | 14.72 to 17.28 mA, 3.68 to 4.32 mA | 16.14 mA, 3.97 mA; ss_hot 16.36, 4.10; ss_cold 15.91, 4.06; ff_cold 15.73, 3.99 | cal, schematic; corners from the CI run |
 | code_hp, code_lp | 8 to 56 (plan) | 33, 32 | cal, schematic |
 | cal_time | 20 us max | 16.90 us | cal, schematic |
 | largest settling residual at a strobe, HP and LP | quarter LSB (plan) | 0.012, 0.034 LSB | cal, schematic |
