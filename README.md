@@ -13,7 +13,7 @@ jactap is a 1.8 GHz dual-mode differential CMOS power amplifier macro on IHP SG1
 
 ## Results
 
-Every figure below is from a `signoff sim` run of the named bench at tt, made on the design as committed here, with the schematic netlists of every block except where the view says extracted, and the logic co-simulated where the bench runs it. The other corners are judged by the whole `signoff run` of CI, and every row that fails there stands in `signoff/pending` with its best figure. The chip bench now runs the HP burst alone, because its LP burst and change of MODE took it past the time CI allows, and the cal bench runs the change of MODE.
+Every figure below is from a `signoff sim` run of the named bench at tt, made on the design as committed here, with the schematic netlists of every block except where the view says extracted, and the logic co-simulated where the bench runs it. Figures marked CI run are from the whole `signoff run` of `.ci/run` on a clean clone of an earlier commit of this design, read from its run folders; that run did not finish, because its chip bench passed the bench's 60 minute limit at every corner (since then the chip deck ends after its HP burst and is allowed 100 minutes). Every row that fails stands in `signoff/pending` with its best figure. The chip bench now runs the HP burst alone, because its LP burst and change of MODE took it past the time CI allows, and the cal bench runs the change of MODE.
 
 | Row | Limit | tt | Bench, view |
 |---|---|---|---|
