@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic layout reduced plots check blocks test main crossings clean
+.PHONY: all netlists logic layout reduced plots datasheet-plots check blocks test main crossings clean
 
 all: netlists logic layout reduced
 
@@ -43,6 +43,10 @@ plots: doc/pa_core_layout.png
 doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/pa_core.gds $@
 
+# datasheet plots from whatever signoff sim runs are in build/signoff; the PNGs are committed
+datasheet-plots:
+	tclsh plots/plots.tcl
+
 logic: build/logic/cal_ctrl_cosim.vvp
 
 build/logic/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
@@ -55,6 +59,8 @@ check:
 	tclsh tests/model_test.tcl
 	tclsh tests/settle_test.tcl
 	tclsh tests/crossings_test.tcl
+	tclsh tests/iq_probe_test.tcl
+	tclsh tests/cal_post_test.tcl
 
 test: all check
 	@status=0; \

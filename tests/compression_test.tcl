@@ -45,6 +45,18 @@ check "peak leaning left" [expr {$gain > 12.0 && $at > 0.5 && $at < 1.0}]
 check "psat is the largest output" [expr {[compression::psat {0 1 2 3} {15 17 16 18} 2] == 17}]
 check "psat in the other order" [expr {[compression::psat {0 1 2 3} {17 15 16 18} 2] == 17}]
 
+# the higher of two gain peaks is taken, in either order
+lassign [compression::peak {0 1 2 3 4 5} {10 13 12 14 17 16}] gain at
+check "higher peak later" [expr {[near $gain 13.0 1e-9] && [near $at 4.0 1e-9]}]
+lassign [compression::peak {0 1 2 3 4 5} {10 14 12 14 16 16}] gain at
+check "higher peak earlier" [expr {[near $gain 13.0 1e-9] && [near $at 1.0 1e-9]}]
+
+# a peak at either end of the ramp stays on its own point
+lassign [compression::peak {0 1 2} {12 11 13}] gain at
+check "peak on the first point" [expr {[near $gain 12.0 1e-9] && [near $at 0.0 1e-9]}]
+lassign [compression::peak {0 1 2} {11 11 14}] gain at
+check "peak on the last point" [expr {[near $gain 12.0 1e-9] && [near $at 2.0 1e-9]}]
+
 # worked by hand: peak 20.125 dB at -1.5 dBm, crossing at 2.625 dBm input
 set pins {-3 0 3 6 9}
 set pouts {17 20 22 23 23.5}
@@ -58,6 +70,9 @@ fails "unequal lengths" {compression::p1db {0 1 2} {10 11}} "*input powers again
 fails "text in place of a number" {compression::p1db {0 1 2} {10 x 12}} "*not a number*"
 fails "empty ramp" {compression::p1db {} {}} "*three points*"
 fails "falling input" {compression::p1db {0 2 1} {10 12 11}} "*must rise*"
+fails "psat with no point below the limit" {compression::psat {0 1 2} {10 11 12} -1} "*no point at or below*"
+fails "psat with text in place of a number" {compression::psat {0 1 2} {10 {} 12} 2} "*not a number*"
+fails "peak of unequal lengths" {compression::peak {0 1 2 3} {10 11 12}} "*input powers against*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

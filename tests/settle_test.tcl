@@ -18,6 +18,7 @@ fails "garbled value" {settle::read_table [case settle_garbled.txt]} "*not a num
 fails "short row" {settle::read_table [case settle_short_row.txt]} "*fields*"
 fails "no header" {settle::read_table [case settle_no_header.txt]} "*no header*"
 fails "time backwards" {settle::read_table [case settle_backwards.txt]} "*backwards*"
+fails "one row" {settle::read_table [case settle_one_row.txt]} "*holds 1 rows*"
 
 # strobe edges, between samples
 set strobe [settle::column $table v(strobe)]
@@ -64,6 +65,11 @@ foreach {code volts} [dac_points 0.0] {
     lappend falling $code [expr {-$volts}]
 }
 fails "falling DAC" {settle::dac_table $falling} "*falls*"
+fails "code given twice" {settle::dac_table [lreplace [dac_points 0.0] 10 10 4]} "*63 DAC codes*"
+fails "code beyond 63" {settle::dac_table [concat [dac_points 0.0] {64 0.68}]} "*unreadable*"
+set wild [lrepeat [llength $codes] 70]
+fails "code outside the DAC table" {settle::residual_lsb $times $node $wild $rises $dac} "*outside the DAC table*"
+fails "strobe before the table" {settle::residual_lsb $times $node $codes {-1e-6} $dac} "*outside the table*"
 
 # switch-on: a step to 16 mA at 0.1 us with 30% overshoot decaying in 100 ns
 set times {}
@@ -93,6 +99,19 @@ check "settling of an undershoot" [near [settle::settling_time $times $under 0.1
 check "settling to 10%" [near [settle::settling_time $times $over 0.1e-6 3e-6 16e-3 0.1] 110e-9 1e-12]
 fails "never settles" {settle::settling_time $times $over 0.1e-6 3e-6 20e-3 0.02} "*still outside*"
 fails "settling with no sample" {settle::settling_time $times $over 4e-6 5e-6 16e-3 0.02} "*no samples*"
+
+# two bumps of unequal height, in both orders
+set bump_times {0 1 2 3 4 5 6 7 8 9}
+check "overshoot, higher bump first" \
+    [near [settle::overshoot_pct $bump_times {0 18 16 17 16 16 16 16 16 16} 1 9 16.0] 12.5 1e-9]
+check "overshoot, higher bump second" \
+    [near [settle::overshoot_pct $bump_times {0 17 16 18 16 16 16 16 16 16} 1 9 16.0] 12.5 1e-9]
+
+# settling counts from the last entry into the band
+check "settling after leaving the band again" \
+    [near [settle::settling_time $bump_times {0 16 16 16 16 19 16 16 16 16} 1 9 16.0 0.02] 5.0 1e-9]
+check "settling when the band is kept" \
+    [near [settle::settling_time $bump_times {0 19 16 16 16 16 16 16 16 16} 1 9 16.0 0.02] 1.0 1e-9]
 
 # window average of a ramp
 set ramp {}

@@ -72,6 +72,14 @@ fails "bare MOS element" {
     set scratch [dict create]
     stress::read_netlist scratch [case stress_bare_mos.spice]
 } "*unknown element 'M1'*"
+fails "unbalanced bracket" {
+    set scratch [dict create]
+    stress::read_netlist scratch [case stress_unbalanced.spice]
+} "*unbalanced brackets*"
+fails "leading continuation" {
+    set scratch [dict create]
+    stress::read_netlist scratch [case stress_leading_continuation.spice]
+} "*continuation with nothing to continue*"
 fails "unclosed subcircuit" {
     set scratch [dict create]
     stress::read_netlist scratch [case stress_no_ends.spice]

@@ -239,6 +239,15 @@ module cal_ctrl_tb;
     #1;
   endtask
 
+  // returns 1 ns after the given edge, once the edge counter has been updated
+  task automatic after_edge(input int count);
+    while (edges < count) begin
+      @(posedge clk);
+      #1;
+    end
+    check(edges == count, $sformatf("at edge %0d, expected %0d", edges, count));
+  endtask
+
   task automatic wait_ready();
     repeat (EDGE_LIMIT + 10) begin
       if (ready === 1'b1) break;
@@ -327,6 +336,48 @@ module cal_ctrl_tb;
     repeat (int'(duration / 1000.0)) begin
       #1000;
       check(outputs === expected, "outputs frozen while the clock is stopped");
+    end
+  endtask
+
+  // exact break-before-make after READY, edges counted from the MODE change
+  task automatic switch_exact(input logic mode_value, input int hp_code, input int lp_code);
+    int new_code = mode_value ? hp_code : lp_code;
+    #130 mode = mode_value;
+    repeat (2) begin
+      @(posedge clk);
+      #1 check((mode_value ? lp_off : hp_off) === 1'b0 && (mode_value ? hp_on : lp_on) === 1'b0,
+               "old cell on until MODE passes the synchroniser");
+    end
+    @(posedge clk);
+    #1;
+    check(hp_off === 1'b1 && lp_off === 1'b1, "both gates held at the third edge");
+    check((mode_value ? hp_on : lp_on) === 1'b1 && (mode_value ? lp_on : hp_on) === 1'b0,
+          "new slice wakes and old slice turns off while both gates are held");
+    check(bypass_hp === 1'b0 && bypass_lp === 1'b0, "no feed short while the gates are held");
+    @(posedge clk);
+    #1;
+    check((mode_value ? hp_off : lp_off) === 1'b0, "new gate released one cycle later");
+    check((mode_value ? bypass_hp : bypass_lp) === 1'b1 && (mode_value ? bypass_lp : bypass_hp) === 1'b0,
+          "new feed shorted in its first released cycle");
+    check((mode_value ? code_hp : code_lp) == new_code && (mode_value ? half_hp : half_lp) === 1'b1,
+          $sformatf("new cell released with its stored code %0d and half", new_code));
+    @(posedge clk);
+    #1;
+    check(bypass_hp === 1'b0 && bypass_lp === 1'b0 && (mode_value ? hp_off : lp_off) === 1'b0,
+          "feed short ends after one cycle, gate stays released");
+    check(dut.result_hp == hp_code && dut.result_lp == lp_code && ready === 1'b1 && err === 1'b0,
+          "stored codes unchanged by the MODE change");
+  endtask
+
+  // cells off after an error while MODE moves
+  task automatic check_off_with_err(input int cycles);
+    repeat (cycles) begin
+      @(posedge clk);
+      #130 mode = !mode;
+      #1 check(ready === 1'b1 && err === 1'b1 && hp_on === 1'b0 && lp_on === 1'b0
+               && hp_off === 1'b1 && lp_off === 1'b1 && code_hp === 6'd0 && code_lp === 6'd0
+               && bypass_hp === 1'b0 && bypass_lp === 1'b0,
+               "both cells off, codes 0 and err high while EN is high");
     end
   endtask
 
@@ -506,6 +557,184 @@ module cal_ctrl_tb;
     centre_lp = 33.2;
     wait_ready();
     check_result(ideal_code(29.2, HP_STEP), ideal_code(35.7, LP_STEP), 1'b0, 1'b1);
+    end_case();
+
+    begin_case("EN low for one clock cycle in the HP search");
+    set_loop(24.6, 41.2);
+    start(1'b1);
+    after_edge(12);
+    #100 en = 1'b0;
+    #1 check(outputs === SAFE, "every output at reset 1 ns after EN falls");
+    @(posedge clk);
+    #1 check(outputs === SAFE && edges == 12, "outputs at reset over the clock edge with EN low");
+    #98 en = 1'b1;
+    #1 check(outputs === SAFE, "outputs stay at reset after EN returns");
+    wait_ready();
+    check_result(ideal_code(24.6, HP_STEP), ideal_code(41.2, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    // glitches alternate between the high and the low half of the clock, so some land on a strobe
+    begin_case("EN glitch at every edge of the sequence restarts it");
+    set_loop(37.9, 21.3);
+    for (int position = 1; position <= 36; position++) begin
+      start(position[0]);
+      after_edge(position);
+      #(position[0] ? 150 : 300) en = 1'b0;
+      #1 check(outputs === SAFE, $sformatf("every output at reset 1 ns after a glitch at edge %0d", position));
+      #49 en = 1'b1;
+      #1 check(outputs === SAFE, "outputs stay at reset after EN returns");
+      wait_ready();
+      check_result(ideal_code(37.9, HP_STEP), ideal_code(21.3, LP_STEP), position[0], 1'b0);
+    end
+    end_case();
+
+    begin_case("clock stopped low during a strobe, HP and LP searches");
+    set_loop(44.1, 17.6);
+    start(1'b1);
+    after_edge(19);
+    #300 clock_run = 1'b0;
+    frozen = outputs;
+    check(clk === 1'b0 && strobe === 1'b1, "stopped in the second half of the HP bit 0 strobe cycle");
+    check(ready === 1'b0 && err === 1'b0 && hp_on === 1'b1 && hp_off === 1'b0 && hold_hp === 1'b0,
+          "HP cell and replica on while frozen");
+    check(lp_on === 1'b0 && lp_off === 1'b1 && hold_lp === 1'b1 && code_lp === 6'd0,
+          "LP cell and replica off while frozen");
+    hold_clock(20000.0, frozen);
+    clock_run = 1'b1;
+    after_edge(29);
+    #300 clock_run = 1'b0;
+    frozen = outputs;
+    check(clk === 1'b0 && strobe === 1'b1, "stopped during an LP strobe");
+    check(ready === 1'b0 && lp_on === 1'b1 && hold_lp === 1'b0 && hp_on === 1'b0 && hp_off === 1'b1
+          && hold_hp === 1'b1 && code_hp === 6'd0, "only the LP cell and replica on while frozen");
+    hold_clock(20000.0, frozen);
+    clock_run = 1'b1;
+    wait_ready();
+    check_result(ideal_code(44.1, HP_STEP), ideal_code(17.6, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    begin_case("IREF missing holds both cells off until EN falls");
+    set_loop(28.4, 36.1);
+    iref = 0.0;
+    start(1'b0);
+    wait_ready();
+    check(code_hp === 6'd0 && code_lp === 6'd0, "both code outputs at 0");
+    check_result(0, 0, 1'b0, 1'b1);
+    check_off_with_err(6);
+    en = 1'b0;
+    #1 check(outputs === SAFE, "err and ready clear when EN falls");
+    iref = IREF;
+    mode = 1'b1;
+    #100 en = 1'b1;
+    #1 wait_ready();
+    check_result(ideal_code(28.4, HP_STEP), ideal_code(36.1, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    begin_case("MODE two edges before READY selects HP");
+    set_loop(26.2, 39.5);
+    start(1'b0);
+    while (edges < 30) begin
+      #370 mode = !mode;
+    end
+    after_edge(30);
+    mode = 1'b0;
+    after_edge(31);
+    mode = 1'b1;
+    wait_ready();
+    check_result(ideal_code(26.2, HP_STEP), ideal_code(39.5, LP_STEP), 1'b1, 1'b0);
+    end_case();
+
+    begin_case("MODE one edge before READY is not taken at READY");
+    set_loop(26.2, 39.5);
+    hp_code = ideal_code(26.2, HP_STEP);
+    lp_code = ideal_code(39.5, LP_STEP);
+    start(1'b1);
+    while (edges < 31) begin
+      #370 mode = !mode;
+    end
+    after_edge(31);
+    mode = 1'b0;
+    after_edge(32);
+    mode = 1'b1;
+    after_edge(34);
+    check(ready === 1'b1 && lp_on === 1'b1 && lp_off === 1'b0 && hp_on === 1'b0 && code_lp == lp_code,
+          "LP selected at READY by MODE low at edge 32");
+    after_edge(35);
+    check(hp_on === 1'b1 && hp_off === 1'b1 && lp_off === 1'b1 && lp_on === 1'b0,
+          "late MODE high handled as a change after READY, both gates held");
+    after_edge(36);
+    check(hp_off === 1'b0 && bypass_hp === 1'b1 && code_hp == hp_code && half_hp === 1'b1,
+          "HP released with its code and feed short one cycle later");
+    check(dut.result_hp == hp_code && dut.result_lp == lp_code && err === 1'b0, "codes as searched");
+    end_case();
+
+    begin_case("MODE toggled twice after READY, each change break-before-make");
+    set_loop(22.7, 45.3);
+    hp_code = ideal_code(22.7, HP_STEP);
+    lp_code = ideal_code(45.3, LP_STEP);
+    start(1'b0);
+    wait_ready();
+    check_result(hp_code, lp_code, 1'b0, 1'b0);
+    repeat (4) @(posedge clk);
+    switch_exact(1'b1, hp_code, lp_code);
+    repeat (3) @(posedge clk);
+    switch_exact(1'b0, hp_code, lp_code);
+    end_case();
+
+    // the checks at code + 1 and at code pass here, so err comes from the code alone
+    begin_case("HP code 0 raises err");
+    set_loop(0.8, 30.4);
+    start(1'b1);
+    wait_ready();
+    check(dut.doubt === 1'b0, "both final-code checks pass");
+    check_result(0, ideal_code(30.4, LP_STEP), 1'b1, 1'b1);
+    end_case();
+
+    begin_case("HP code 63 raises err");
+    set_loop(63.8, 30.4);
+    start(1'b1);
+    wait_ready();
+    check(dut.doubt === 1'b0, "both final-code checks pass");
+    check_result(63, ideal_code(30.4, LP_STEP), 1'b1, 1'b1);
+    end_case();
+
+    begin_case("LP code 0 raises err");
+    set_loop(30.4, 0.8);
+    start(1'b0);
+    wait_ready();
+    check(dut.doubt === 1'b0, "both final-code checks pass");
+    check_result(ideal_code(30.4, HP_STEP), 0, 1'b0, 1'b1);
+    end_case();
+
+    begin_case("LP code 63 raises err");
+    set_loop(30.4, 63.8);
+    start(1'b0);
+    wait_ready();
+    check(dut.doubt === 1'b0, "both final-code checks pass");
+    check_result(ideal_code(30.4, HP_STEP), 63, 1'b0, 1'b1);
+    end_case();
+
+    calibration_case("codes 1 and 62 keep err low", 1.8, 62.8, 1'b1);
+    calibration_case("codes 62 and 1 keep err low", 62.8, 1.8, 1'b0);
+
+    begin_case("replica weaker at the HP code plus one raises err");
+    set_loop(33.4, 27.9);
+    start(1'b1);
+    after_edge(20);
+    check(code_hp == ideal_code(33.4, HP_STEP) + 1, "HP check at code + 1 from edge 20");
+    centre_hp = 35.0;
+    wait_ready();
+    check_result(ideal_code(33.4, HP_STEP), ideal_code(27.9, LP_STEP), 1'b1, 1'b1);
+    end_case();
+
+    begin_case("replica stronger at the HP code raises err");
+    set_loop(33.4, 27.9);
+    start(1'b1);
+    after_edge(22);
+    check(code_hp == ideal_code(33.4, HP_STEP), "HP check at the code from edge 22");
+    centre_hp = 32.0;
+    wait_ready();
+    check_result(ideal_code(33.4, HP_STEP), ideal_code(27.9, LP_STEP), 1'b1, 1'b1);
     end_case();
 
     begin_case("READY timing");
