@@ -24,30 +24,11 @@ RMODE mode_s mode 100
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
 xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtransformer.n4 xdut.xanalog.xtransformer.wtap_hp_p iq iq_probe
 
-* Settled DAC voltage of every code, from four copies of the DAC, each holding one quarter of the
-* codes for 1.4 us apiece in Gray order. A copy stepped through every code at 300 ns had not settled
-* after multi-bit changes. The copies have their own rail, so the rail power is untouched, and in
-* mismatch samples their own draw, so there the residual also holds the difference between the DACs.
-VPROBE v12p 0 {v12}
-VPH ph 0 0
-VPZ pz 0 0
-VPO po 0 {v12}
-VPG0 pg0 0 PWL(0 0 2u 0 2.001u {v12} 4.8u {v12} 4.801u 0 7.6u 0 7.601u {v12} 10.4u {v12} 10.401u 0 13.2u 0 13.201u {v12} 16u {v12} 16.001u 0 18.8u 0 18.801u {v12} 21.6u {v12} 21.601u 0)
-VPG1 pg1 0 PWL(0 0 3.4u 0 3.401u {v12} 9u {v12} 9.001u 0 14.6u 0 14.601u {v12} 20.2u {v12} 20.201u 0)
-VPG2 pg2 0 PWL(0 0 6.2u 0 6.201u {v12} 17.4u {v12} 17.401u 0)
-VPG3 pg3 0 PWL(0 0 11.8u 0 11.801u {v12})
-xprobe0 v12p 0 iref pz pz pg3 pg2 pg1 pg0 ph vb_probe0 bias_dac
-xprobe1 v12p 0 iref pz po pg3 pg2 pg1 pg0 ph vb_probe1 bias_dac
-xprobe2 v12p 0 iref po pz pg3 pg2 pg1 pg0 ph vb_probe2 bias_dac
-xprobe3 v12p 0 iref po po pg3 pg2 pg1 pg0 ph vb_probe3 bias_dac
-* breakpoints at the sampling times, so that no sample is interpolated across a code change
-VTICK tick 0 PULSE(0 1 1.98u 1n 1n 10n 1.4u)
-RTICK tick 0 1k
-
 .control
 set num_threads=1
 set noaskquit
-tran 1n 25u
+* steps of up to 5 ns give the same codes, currents and residuals as 1 ns in 60% of the time
+tran 1n 25u 0 5n
 
 * switch-on and strobe waveforms for the post-processing
 set wr_singlescale
@@ -57,25 +38,6 @@ let code_hp_level = (32*v(xdut.code_hp5) + 16*v(xdut.code_hp4) + 8*v(xdut.code_h
 let code_lp_level = (32*v(xdut.code_lp5) + 16*v(xdut.code_lp4) + 8*v(xdut.code_lp3) + 4*v(xdut.code_lp2) + 2*v(xdut.code_lp1) + v(xdut.code_lp0))/v(v12)
 wrdata cal_wave.txt iq v(xdut.xanalog.vb_hp) v(xdut.xanalog.vb_lp) v(xdut.strobe) v(ready) v(xdut.hp_on) v(xdut.hp_off) v(xdut.lp_on) v(xdut.lp_off) code_hp_level code_lp_level
 
-compose grays values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
-let step = 0
-while step < 16
-  let at_end = 0.6u + 1.4u*(step + 1) - 20n
-  let gray = grays[$&step]
-  meas tran probe0 find v(vb_probe0) at=$&at_end
-  meas tran probe1 find v(vb_probe1) at=$&at_end
-  meas tran probe2 find v(vb_probe2) at=$&at_end
-  meas tran probe3 find v(vb_probe3) at=$&at_end
-  let code = gray
-  echo "dac_point $&code $&probe0"
-  let code = gray + 16
-  echo "dac_point $&code $&probe1"
-  let code = gray + 32
-  echo "dac_point $&code $&probe2"
-  let code = gray + 48
-  echo "dac_point $&code $&probe3"
-  let step = step + 1
-end
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_mode when v(mode)=0.6 fall=1

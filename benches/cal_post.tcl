@@ -7,7 +7,54 @@ proc fail {message} {
     exit 1
 }
 
+# Settled DAC levels come from an op of the analog macro at every code, under the run's own
+# corner header, because a copy of each DAC stepped inside the calibration transient doubled its
+# time. A mismatch sample draws the copy anew, so there the residual also holds the difference
+# between the two draws. A levels file given with -levels replaces the simulation.
+proc dac_levels {run} {
+    global env
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set handle [open [file join $run run.sp]]
+    set header {}
+    set found 0
+    while {[gets $handle line] >= 0} {
+        lappend header $line
+        if {[string trim $line] eq ".include cells.spice"} {
+            set found 1
+            break
+        }
+    }
+    close $handle
+    if {!$found} {
+        fail "no corner header ending in '.include cells.spice' in [file join $run run.sp]"
+    }
+    set deck [file join $run dac_levels.sp]
+    set handle [open $deck w]
+    puts $handle [join $header \n]
+    foreach body {spice/jactap_analog.spice benches/lib/iq_probe.spice benches/analog_harness.spice
+            benches/lib/dac_levels.spice} {
+        puts $handle ".include [file join $root $body]"
+    }
+    puts $handle ".end"
+    close $handle
+    set spiceinit [file join $run .spiceinit]
+    if {![file exists $spiceinit]} {
+        file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $spiceinit
+    }
+    set log [file join $run dac_levels.log]
+    set env(PDK) ihp-sg13g2
+    if {[catch {exec sh -c "cd '$run' && ngspice -b dac_levels.sp > dac_levels.log 2>&1"} message]} {
+        fail "the DAC level deck failed, see $log: $message"
+    }
+    return $log
+}
+
 # run folder of the deck
+set levels ""
+if {[lindex $argv 0] eq "-levels"} {
+    set levels [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[info exists env(SIGNOFF_DIR)]} {
     set run $env(SIGNOFF_DIR)
 } elseif {[llength $argv]} {
@@ -15,14 +62,32 @@ if {[info exists env(SIGNOFF_DIR)]} {
 } else {
     fail "no run folder: SIGNOFF_DIR is not set and none was given"
 }
-set points {}
+if {$levels eq ""} {
+    set levels [dac_levels $run]
+}
+
+set points [dict create hp {} lp {}]
+set handle [open $levels]
+while {[gets $handle line] >= 0} {
+    if {[lindex $line 0] eq "dac_point"} {
+        if {[llength $line] != 4 || ![dict exists $points [lindex $line 1]]} {
+            fail "unreadable DAC point '$line' in $levels"
+        }
+        dict lappend points [lindex $line 1] [lindex $line 2] [lindex $line 3]
+    }
+}
+close $handle
+foreach cell {hp lp} {
+    if {[catch {settle::dac_table [dict get $points $cell]} table]} {
+        fail "$cell $table"
+    }
+    dict set dac $cell $table
+}
+
 set windows [dict create]
 set handle [open [file join $run run.log]]
 while {[gets $handle line] >= 0} {
     switch -- [lindex $line 0] {
-        dac_point {
-            lappend points [lindex $line 1] [lindex $line 2]
-        }
         settled_window {
             dict set windows [lindex $line 1] [lrange $line 2 3]
         }
@@ -32,9 +97,6 @@ while {[gets $handle line] >= 0} {
     }
 }
 close $handle
-if {[catch {settle::dac_table $points} dac]} {
-    fail $dac
-}
 if {![info exists mode_change] || ![string is double -strict $mode_change]} {
     fail "no MODE change time in run.log"
 }
@@ -69,7 +131,7 @@ foreach cell {hp lp} {
     lappend counts [llength $own]
     set node [settle::column $table v(xdut.xanalog.vb_$cell)]
     set codes [settle::column $table code_${cell}_level]
-    if {[catch {settle::residual_lsb $times $node $codes $own $dac} residual]} {
+    if {[catch {settle::residual_lsb $times $node $codes $own [dict get $dac $cell]} residual]} {
         fail $residual
     }
     puts "settle_${cell}_lsb = [format %.3f $residual]"

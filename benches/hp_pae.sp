@@ -38,11 +38,12 @@ alterparam arf = 0.3162
 reset
 echo "code_hp = $&code"
 
-tran 20p 500n 300n 20p
+* 300 ns settle the bias networks to within about 0.01 dB of their value 100 ns later
+tran 20p 400n 250n 20p
 let pload = (v(rfout_p)-v(rfout_n))^2/50
-meas tran pout avg pload from=400n to=500n
-meas tran ivpa avg i(VPA) from=400n to=500n
-meas tran iv12 avg i(V12) from=400n to=500n
+meas tran pout avg pload from=300n to=400n
+meas tran ivpa avg i(VPA) from=300n to=400n
+meas tran iv12 avg i(V12) from=300n to=400n
 let pdc = -ivpa*v(vpa)[0] - iv12*v(v12)[0]
 let pavail = 1m
 let pout_dbm = 10*log10(pout/1m)
@@ -50,14 +51,14 @@ let pae_pct = 100*(pout - pavail)/pdc
 let pdc_mw = pdc*1e3
 
 * limiting nodes of the p half: drain trough, the cascode's drop and the inner node there, slice output
-meas tran drain_trough_v min v(xdut.tap_hp_p) from=400n to=500n
+meas tran drain_trough_v min v(xdut.tap_hp_p) from=300n to=400n
 let level = drain_trough_v + 1m
 meas tran t_trough when v(xdut.tap_hp_p)=$&level fall=last
 meas tran inner_at_trough_v find v(xdut.xhp_p) at=t_trough
 let cascode_drop_v = drain_trough_v - inner_at_trough_v
-meas tran inner_peak_v max v(xdut.xhp_p) from=400n to=500n
-meas tran slice_dc_v avg v(xdut.hpin_p) from=400n to=500n
-meas tran slice_trough_v min v(xdut.hpin_p) from=400n to=500n
+meas tran inner_peak_v max v(xdut.xhp_p) from=300n to=400n
+meas tran slice_dc_v avg v(xdut.hpin_p) from=300n to=400n
+meas tran slice_trough_v min v(xdut.hpin_p) from=300n to=400n
 let rail12_mw = -iv12*v(v12)[0]*1e3
 echo "pout_dbm = $&pout_dbm"
 echo "pdc_mw = $&pdc_mw"

@@ -18,11 +18,16 @@ proc dac {code} {
     expr {0.52 + 0.0025 * $code}
 }
 
+# the LP DAC sits 8 LSB below the HP one, so a script that read one table for both would fail
+proc dac_lp {code} {
+    expr {0.50 + 0.0025 * $code}
+}
+
 # run log of the deck, with an optional number of DAC points
 proc run_log {{points 64}} {
     set text ""
     for {set code 0} {$code < $points} {incr code} {
-        append text "dac_point $code [dac $code]\n"
+        append text "dac_point hp $code [dac $code]\ndac_point lp $code [dac_lp $code]\n"
     }
     append text "settled_window hp 12e-6 13e-6\nsettled_window lp 17e-6 18e-6\nmode_change 14e-6\n"
     return $text
@@ -54,7 +59,7 @@ proc row {n late strobe_count} {
     set hp_code [lindex $hp_codes $hp_k]
     set lp_code [lindex $lp_codes $lp_k]
     set vb_hp [expr {[dac $hp_code] + 0.0025 * [lindex $hp_offsets $hp_k]}]
-    set vb_lp [expr {[dac $lp_code] + 0.0025 * [lindex $lp_offsets $lp_k]}]
+    set vb_lp [expr {[dac_lp $lp_code] + 0.0025 * [lindex $lp_offsets $lp_k]}]
     set strobes {}
     for {set k 0} {$k < $strobe_count} {incr k} {
         lappend strobes [expr {20 + 10 * $k}] [expr {25 + 10 * $k}]
@@ -97,17 +102,21 @@ proc wave {{strobe_count 8}} {
 }
 
 # figures printed by the script, or its error
-proc post {log table} {
+proc post {log table {levels ""}} {
     global scratch root
     file delete -force $scratch
     file mkdir $scratch
     if {$log ne ""} {
         write_file [file join $scratch run.log] $log
     }
+    if {$levels eq ""} {
+        set levels $log
+    }
+    write_file [file join $scratch levels.txt] $levels
     if {$table ne ""} {
         write_file [file join $scratch cal_wave.txt] $table
     }
-    set status [catch {exec tclsh [file join $root benches cal_post.tcl] $scratch 2>@1} output]
+    set status [catch {exec tclsh [file join $root benches cal_post.tcl] -levels [file join $scratch levels.txt] $scratch 2>@1} output]
     if {$status} {
         error "cal_post: $output"
     }
@@ -140,8 +149,10 @@ if {[catch {post [run_log] [wave]} figures]} {
 
 # missing and garbled inputs
 fails "no wave table" {post [run_log] ""} "*cal: settle: no table*"
-fails "no run log" {post "" [wave]} "*run.log*"
+fails "no run log" {post "" [wave] [run_log]} "*run.log*"
 fails "63 DAC points" {post [run_log 63] [wave]} "*63 DAC codes*"
+fails "DAC point of no cell" {post [run_log] [wave] "dac_point mid 0 0.5\n"} "*unreadable DAC point*"
+fails "no LP levels" {post [run_log] [wave] [regsub -all -line {^dac_point lp .*$} [run_log] ""]} "*lp settle: 0 DAC codes*"
 fails "no MODE change" {post [string map {mode_change other} [run_log]] [wave]} "*no MODE change*"
 fails "seven strobes a search" {post [run_log] [wave 7]} "*strobes 7 and 7 of 14*"
 fails "garbled wave" {post [run_log] [string map {"\n0.0 0.0 " "\n0.0 nan "} [wave]]} "*not a number*"
