@@ -251,3 +251,17 @@ Chip bench time
 ---------------
 
 The chip bench ran every step at 0.1 ns or less over the whole calibration, 27 minutes a corner. With steps of at most 1 ns, the same deck without rf took 4.5 min at tt (23.1 us, the logic acting), but with its two 0.4 us bursts it took 42.5 min (signoff sim, tt, schematic, HP output 14.49 dBm), because the truncation control shortened and rejected steps far more in the bursts than a fixed 0.1 ns limit does. The 0.1 ns limit was restored, but under the full load of the CI run every corner of the chip bench passed its 60 minute limit. The bench now ends after its HP burst at 20 us, without the LP burst and the change of MODE, which the cal bench covers, and it is allowed 100 minutes. A limit that changes between the calibration and the bursts is what the bench needs, and ngspice's transient analysis has one limit for the whole run.
+
+ngspice takes the step limit of a paused run again when the run resumes. With the variable nostepsizelimit set the limit is a fiftieth of the run, and without it the limit is the printing step. The deck therefore sets nostepsizelimit, stops the run at 19.59 us, clears the stop, unsets the variable and resumes with a 20 ps limit through the burst. The calibration then took about 3800 accepted points (tt, schematic). A fixed breakpoint grid through the burst instead (a pulse source with edges every 50 or 100 ps) was far slower, because each breakpoint restarts the integration at a tenth of the previous step, and it covered only 8 to 15 ns of burst a minute.
+
+In the burst the steps still average 6 ps (17300 points over 110 ns, 27% of all steps rejected). The counts were the same with trtol at 20 and at 100, so failed Newton iterations set the step, not the truncation estimate; xmu 0.4 cut the points by 11%. The hp_pae bench, with the same analog blocks and no logic, runs close to its 20 ps limit (500 ns of burst and its trim search in 259 s on the same machine). The cause in the co-simulated macro was not found. With the burst cut to 0.3 us and measured from 19.85 to 19.9 us, the bench reads 14.54 dBm against 14.49 dBm from the same calibration with a 0.4 us burst measured from 19.9 to 20 us (tt, schematic, code 33 in both, signoff sim and a hand run of its deck). The bench took 12.7 minutes at tt on the loaded machine, against more than 43 minutes for the 0.1 ns limit throughout.
+
+Calibration bench time
+----------------------
+
+The cal bench runs at every corner and on 20 mismatch samples, so it took the largest share of CI. Four copies of the bias DAC, stepped through every code inside the 25 us transient to give the settled level of each code, added 196 devices to the 270 of the macro. The settled levels now come from an operating point of the analog macro at each code, run by the bench's post-processing under the run's own corner header (128 operating points, about 40 s), and the transient's step limit went from 1 ns to 5 ns. Codes, currents and idle power were unchanged to the last printed digit (codes 33 and 32, 16.137 mA and 3.971 mA, 19.33 mW). The residuals moved from 0.012 and 0.034 LSB to 0.012 and 0.029 LSB, because the levels are now those of the macro's own DACs. The run took 280 s against 467 s for the 1 ns limit on the same loaded machine, and a 20 ns limit gained only another 34 s.
+
+Sweep bench time
+----------------
+
+The sweep's 23 steps of 1 dB, each held 150 ns, took 3.75 us of 20 ps steps and passed the bench's 30 minute limit under load. The ramp now takes 4 dB steps from -12 to -4 dBm available, where the gain is flat, and 1 dB steps from -4 to +6 dBm, 2.1 us in all. Steps past +6 dBm were dropped, because the saturated output is read up to +6 dBm available.
