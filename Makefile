@@ -45,7 +45,7 @@ doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
 
 # datasheet plots from whatever signoff sim runs are in build/signoff; the PNGs are committed
 datasheet-plots:
-	tclsh plots/plots.tcl
+	tclsh plots/plots.tcl $(RUN)
 
 logic: build/logic/cal_ctrl_cosim.vvp
 

@@ -30,7 +30,8 @@ let pass = 0
 let vsrc = 0
 let step = 0
 let below = -15
-let above = 12
+let top = 12
+let above = 12.01
 
 * trim search: the centre tap carries both cells' drain current
 let code = 0
@@ -50,18 +51,22 @@ alterparam clp = $&code
 alterparam lhalf = 1
 echo "code_lp = $&code"
 
-* secant search on the input power inside a bracket, bounded by count and by the input range
+* secant search on the input power inside a bracket, bounded by count and by the input range;
+* a pass at the top of the range that stays below 10.0 dBm ends the search, since no input reaches it
 while pass lt 8
   let vsrc = sqrt(0.1*10^(pin/10))
   alterparam arf = $&vsrc
   reset
-  tran 20p 450n 300n 20p
+  tran 20p 400n 250n 20p
   let pload = (v(rfout_p)-v(rfout_n))^2/50
-  meas tran pout avg pload from=350n to=450n
-  meas tran ivpa avg i(VPA) from=350n to=450n
-  meas tran iv12 avg i(V12) from=350n to=450n
+  meas tran pout avg pload from=300n to=400n
+  meas tran ivpa avg i(VPA) from=300n to=400n
+  meas tran iv12 avg i(V12) from=300n to=400n
   let pout_dbm = 10*log10(pout/1m)
   if abs(pout_dbm - 10) lt 0.05
+    break
+  end
+  if pout_dbm lt 10 and pin ge top
     break
   end
   if pout_dbm lt 10
@@ -85,12 +90,14 @@ while pass lt 8
     let step = -6
   end
   let pin = pin + step
-  if pin le below or pin ge above
+  if pin gt top
+    let pin = top
+  end
+  if pin le below or pin gt above
     let pin = (below + above)/2
   end
   let pass = pass + 1
 end
-
 let pdc = -ivpa*v(vpa)[0] - iv12*v(v12)[0]
 let pae_pct = 100*(pout - 1m*10^(pin/10))/pdc
 let pdc_mw = pdc*1e3

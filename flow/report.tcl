@@ -63,6 +63,19 @@ foreach corner {slow fast} {
     set power [expr {max($power, $total)}]
 }
 
+# die and standard-cell area, fill left out
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+set die [$block getDieArea]
+set cell_area 0.0
+foreach instance [$block getInsts] {
+    set master [$instance getMaster]
+    if {[$master getType] eq "CORE"} {
+        set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+    }
+}
+puts [format "die_um2 = %.0f" [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]]
+puts [format "cell_area_um2 = %.0f" $cell_area]
 puts "route_violations = $violations"
 puts [format "slack_slow_ns = %.3f" $slack(slow)]
 puts [format "slack_fast_ns = %.3f" $slack(fast)]

@@ -4,6 +4,9 @@ source [file join [file dirname [info script]] .. benches lib settle.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runs [file join $root build signoff]
+
+# a whole sign-off run, when given, supplies every bench it ran; the rest come from signoff sim
+set whole [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : ""}]
 set doc [file join $root doc]
 set drawn {}
 set undrawn {}
@@ -20,13 +23,16 @@ proc note {message} {
 }
 
 proc run_folder {bench corner} {
+    if {$::whole ne "" && [file isdirectory [file join $::whole spec $bench $corner]]} {
+        return [file join $::whole spec $bench $corner]
+    }
     file join $::runs jactap.sim.$bench spec $bench $corner
 }
 
 proc run_log {bench corner} {
     set log [file join [run_folder $bench $corner] run.log]
     if {![file exists $log]} {
-        error "no run of $bench at $corner (no [file join build signoff jactap.sim.$bench spec $bench $corner run.log])"
+        error "no run of $bench at $corner (no $log)"
     }
     set handle [open $log]
     set text [read $handle]
@@ -296,7 +302,7 @@ proc plot_iq_temp {} {
 proc plot_cal_wave {} {
     set path [file join [run_folder cal tt] cal_wave.txt]
     if {![file exists $path]} {
-        error "no calibration waveform at tt (no [file join build signoff jactap.sim.cal spec cal tt cal_wave.txt])"
+        error "no calibration waveform at tt (no $path)"
     }
     set table [settle::read_table $path]
     set columns {}
