@@ -109,10 +109,11 @@ foreach net $probes {
 # +6 dBm available is 0.631 V open-circuit a side behind 25 ohm
 set amplitude 0.6310
 
+# at +6 dBm no node's extreme moves by more than 11 mV after 300 ns (tt, 100 ns more run)
 set states {
-    hp_6dbm {from 100e-9 stop 400e-9}
+    hp_6dbm {from 100e-9 stop 300e-9}
     hp_idle {from 0 stop 2e-6}
-    lp_6dbm {from 100e-9 stop 400e-9}
+    lp_6dbm {from 100e-9 stop 300e-9}
     lp_idle {from 0 stop 2e-6}
     off     {from 0 stop 2e-6}
 }
@@ -180,7 +181,7 @@ alterparam $half = 1
 * $name at +6 dBm available
 alterparam arf = $amplitude
 reset
-tran 20p 400n 100n 20p
+tran 20p 300n 100n 20p
 wrdata ${name}_6dbm.txt [join $vectors { }]
 
 * $name with RF idle

@@ -264,4 +264,4 @@ The cal bench runs at every corner and on 20 mismatch samples, so it took the la
 Sweep bench time
 ----------------
 
-The sweep's 23 steps of 1 dB, each held 150 ns, took 3.75 us of 20 ps steps and passed the bench's 30 minute limit under load. The ramp now takes 4 dB steps from -12 to -4 dBm available, where the gain is flat, and 1 dB steps from -4 to +6 dBm, 2.1 us in all. Steps past +6 dBm were dropped, because the saturated output is read up to +6 dBm available.
+The sweep's 23 steps of 1 dB, each held 150 ns, took 3.75 us of 20 ps steps and passed the bench's 30 minute limit under load. A first cut to 13 steps (4 dB steps from -12 to -4 dBm available) ran in 14 minutes, but with the drawn core the gain peaks near -6.6 dBm (16.2 dB, sweep at tt, extracted), so the peak's parabola spanned 8 dB. The ramp now takes one 4 dB step from -12 to -8 dBm, where the gain is flat, then 1 dB steps to +6 dBm, 16 steps and 2.55 us in all. Steps past +6 dBm were dropped, because the saturated output is read up to +6 dBm available.
