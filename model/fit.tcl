@@ -1,14 +1,23 @@
 namespace eval fit {
-    variable names {gain expansion saturation smoothness}
+    variable names {gain expansion onset saturation smoothness}
 }
 
-# rapp limiter whose small-signal gain moves as exp(expansion x^2), so a
-# positive expansion is the HP cell's gain expansion
-proc fit::amam {params x} {
-    set gain [expr {[dict get $params gain] * exp([dict get $params expansion] * $x * $x)}]
-    set linear [expr {$gain * $x}]
+# g(x) = gain (1 + expansion u) / (1 + u), u = (x / onset)^2, so the gain moves
+# from its small-signal value to expansion times it as the drive passes onset
+proc fit::expanded_gain {params x} {
+    set u [expr {($x / [dict get $params onset]) ** 2}]
+    expr {[dict get $params gain] * (1.0 + [dict get $params expansion] * $u) / (1.0 + $u)}
+}
+
+# rapp limiter, y = v / (1 + (v / saturation)^(2 smoothness))^(1 / (2 smoothness))
+proc fit::rapp {params v} {
     set order [expr {2.0 * [dict get $params smoothness]}]
-    expr {$linear / pow(1.0 + pow($linear / [dict get $params saturation], $order), 1.0 / $order)}
+    expr {$v / pow(1.0 + pow($v / [dict get $params saturation], $order), 1.0 / $order)}
+}
+
+# am-am of one block, y = rapp(g(x) x)
+proc fit::amam {params x} {
+    rapp $params [expr {[expanded_gain $params $x] * $x}]
 }
 
 proc fit::worst {values} {
@@ -130,19 +139,21 @@ proc fit::along {centroid point factor} {
     return $result
 }
 
-# the simplex works on logarithms of the positive parameters and on the
-# expansion scaled by the largest input, so that every coordinate is near unity
+# the simplex works on logarithms of the parameters, with onset scaled by the
+# largest input, so that every coordinate is near unity
 proc fit::params_of {vector scale} {
-    lassign $vector log_gain expansion log_saturation log_smoothness
+    lassign $vector log_gain log_expansion log_onset log_saturation log_smoothness
     dict create gain [expr {exp($log_gain)}] \
-        expansion [expr {$expansion / ($scale * $scale)}] \
+        expansion [expr {exp($log_expansion)}] \
+        onset [expr {$scale * exp($log_onset)}] \
         saturation [expr {exp($log_saturation)}] \
         smoothness [expr {exp($log_smoothness)}]
 }
 
 proc fit::cost {xs ys scale vector} {
-    lassign $vector log_gain expansion log_saturation log_smoothness
-    if {abs($expansion) > 10.0 || $log_smoothness < log(0.3) || $log_smoothness > log(30.0)
+    lassign $vector log_gain log_expansion log_onset log_saturation log_smoothness
+    if {abs($log_expansion) > log(100.0) || abs($log_onset) > log(30.0)
+            || $log_smoothness < log(0.3) || $log_smoothness > log(30.0)
             || abs($log_gain) > 30.0 || abs($log_saturation) > 30.0} {
         return 1e30
     }
@@ -180,18 +191,21 @@ proc fit::curve {xs ys} {
     set gain [expr {[lindex $ys 0] / [lindex $xs 0]}]
     set saturation [expr {1.5 * max([lindex $ys end], [lindex $ys end-1])}]
 
-    # expansion and saturation trade against each other, so the search starts
+    # expansion, onset and saturation trade against each other, so the search starts
     # from several shapes, and each restart gives a collapsed simplex back its size
     set best ""
-    foreach expansion {-0.5 0.0 0.5} {
-        foreach smoothness {1.0 2.5} {
-            set vector [list [expr {log($gain)}] $expansion [expr {log($saturation)}] [expr {log($smoothness)}]]
-            for {set round 0} {$round < 6} {incr round} {
-                lassign [minimize [list fit::cost $xs $ys $scale] $vector {0.1 0.3 0.3 0.3} 1500] vector value
-            }
-            if {$best eq "" || $value < $best} {
-                set best $value
-                set best_vector $vector
+    foreach expansion {0.5 2.0} {
+        foreach onset {0.3 1.0} {
+            foreach smoothness {1.0 2.5} {
+                set vector [list [expr {log($gain)}] [expr {log($expansion)}] [expr {log($onset)}] \
+                    [expr {log($saturation)}] [expr {log($smoothness)}]]
+                for {set round 0} {$round < 4} {incr round} {
+                    lassign [minimize [list fit::cost $xs $ys $scale] $vector {0.1 0.3 0.3 0.3 0.3} 1500] vector value
+                }
+                if {$best eq "" || $value < $best} {
+                    set best $value
+                    set best_vector $vector
+                }
             }
         }
     }
@@ -313,13 +327,50 @@ proc fit::read_ramp {path count} {
     list $pins $pouts
 }
 
-# generated SystemVerilog parameters for the testbench
-proc fit::write_params {path driver cell} {
+# final value of a single-exponential recovery from the averages of two equal
+# consecutive windows, p = late + (late - early) / (exp(half / recovery) - 1)
+proc fit::settled {early late half recovery} {
+    if {!($half > 0.0) || !($recovery > 0.0)} {
+        error "fit: window half '$half' and recovery time '$recovery' must be positive"
+    }
+    expr {$late + ($late - $early) / (exp($half / $recovery) - 1.0)}
+}
+
+# input power at which a rising ramp first reaches a target output, linear in between
+proc fit::crossing {pins pouts target} {
+    if {[llength $pins] != [llength $pouts] || [llength $pins] < 2} {
+        error "fit: a crossing needs two points or more of input and output"
+    }
+    if {[lindex $pouts 0] >= $target} {
+        error "fit: the ramp starts at or above $target dBm"
+    }
+    foreach pin $pins pout $pouts {
+        if {$pout >= $target} {
+            return [expr {$last_pin + ($target - $last_pout) * ($pin - $last_pin) / ($pout - $last_pout)}]
+        }
+        set last_pin $pin
+        set last_pout $pout
+    }
+    error "fit: the ramp never reaches $target dBm"
+}
+
+# output of a ramp at one of its input powers
+proc fit::at {pins pouts pin} {
+    foreach p $pins pout $pouts {
+        if {abs($p - $pin) < 1e-6} {
+            return $pout
+        }
+    }
+    error "fit: the ramp has no point at $pin dBm"
+}
+
+# generated SystemVerilog parameters, one group for each block name
+proc fit::write_params {path blocks} {
     variable names
     set handle [open $path w]
-    foreach {prefix params} [list DRIVER $driver CELL $cell] {
+    dict for {prefix params} $blocks {
         foreach name $names {
-            puts $handle [format "localparam real %s_%s = %.9e;" $prefix [string toupper $name] [dict get $params $name]]
+            puts $handle [format "localparam real %s_%s = %.9e;" [string toupper $prefix] [string toupper $name] [dict get $params $name]]
         }
     }
     close $handle

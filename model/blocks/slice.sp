@@ -1,35 +1,41 @@
-* HP cell and output network driven at the HP inputs from a stepped differential sine
-* the source resistance stands for the HP slice's load resistors, and the gate bias is the trimmed DAC output
+* driver slice of one mode loaded by its cell and the output network
+* the cell's gate bias is held at the trimmed DAC output, so the DACs and sense block are left out
+* mode = 1 runs the HP slice and cell, 0 the LP ones
 
 VPA vpa 0 {vdd}
-VHPOFF hp_off 0 0
-VLPOFF lp_off 0 {v12}
+V12 v12 0 {v12}
+IREF v12 iref 50u
+VHPON hp_on 0 {v12*mode}
+VHPOFF hp_off 0 {v12*(1-mode)}
+VLPON lp_on 0 {v12*(1-mode)}
+VLPOFF lp_off 0 {v12*mode}
 VHOLD hold 0 {v12}
 VREPD repd 0 {vdd}
-VBHP vb_hp 0 {vb}
-VBLP vb_lp 0 0
-VLPP lpin_p 0 0
-VLPN lpin_n 0 0
+VBHP vb_hp 0 {vb_hp}
+VBLP vb_lp 0 {vb_lp}
 
+xdriver rfin_p rfin_n iref hp_on lp_on hpin_p hpin_n lpin_p lpin_n v12 0 driver
 xcore 0 tap_hp_p tap_hp_n tap_lp_p tap_lp_n vcg ghp_p ghp_n glp_p glp_n
 + xhp_p xhp_n xlp_p xlp_n hp_off lp_off vb_hp vb_lp vcgrhp vcgrlp hold hold repd xrhp xrlp pa_core
 xfeed vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
 + xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp 0 0 pa_feed
 xtransformer rfout_p rfout_n tap_hp_p tap_hp_n tap_lp_p tap_lp_n vpa 0 autotransformer
 
-BGP srcp 0 V = vin_dc + v(envelope)*sin(2*pi*frf*time)
-BGN srcn 0 V = vin_dc - v(envelope)*sin(2*pi*frf*time)
-RGP srcp hpin_p 38
-RGN srcn hpin_n 38
+* open-circuit amplitude a side from the stepped envelope
+xsource envelope rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
+
+* trapezoidal steps of at most 20 ps, as in the other RF benches
+.option method=trap reltol=1e-3 trtol=20
 
 .control
 set num_threads=1
 set noaskquit
+save ghp_p ghp_n glp_p glp_n rfout_p rfout_n vpa#branch
 tran 20p $&tstop
 
 * fundamental by a Fourier sum over whole cycles of each window
-let vgate = v(ghp_p) - v(ghp_n)
+let vgate = mode*(v(ghp_p) - v(ghp_n)) + (1 - mode)*(v(glp_p) - v(glp_n))
 let gate_cos = vgate*cos(2*pi*frf*time)
 let gate_sin = vgate*sin(2*pi*frf*time)
 let pload = (v(rfout_p) - v(rfout_n))^2/50
@@ -44,7 +50,7 @@ while step < steps
   meas tran s_late integ gate_sin from=$&t_mid to=$&t_end
   meas tran p_early avg pload from=$&t_start to=$&t_mid
   meas tran p_late avg pload from=$&t_mid to=$&t_end
-  meas tran i_late avg i(VPA) from=$&t_mid to=$&t_end
+  meas tran i_late avg vpa#branch from=$&t_mid to=$&t_end
   let amp_early = 4*sqrt(c_early^2 + s_early^2)/window
   let amp_late = 4*sqrt(c_late^2 + s_late^2)/window
   let ivpa = -i_late
