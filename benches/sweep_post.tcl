@@ -21,8 +21,8 @@ while {[gets $handle line] >= 0} {
     set spread [expr {max($spread, abs($late - $early))}]
 }
 close $handle
-if {[llength $pins] != 13} {
-    puts stderr "sweep: [llength $pins] ramp points in $log, 13 expected"
+if {[llength $pins] != 16} {
+    puts stderr "sweep: [llength $pins] ramp points in $log, 16 expected"
     exit 1
 }
 
