@@ -286,6 +286,10 @@ proc fit::read_line {path key count} {
 }
 
 # ngspice output, refused when the simulator reported an error
+#
+# An operating point whose gmin and source stepping fail falls back to a transient one. That is
+# taken only where the fallback reports success, because the trim reads the cells' drain current,
+# which a latch left undecided by the fallback does not carry.
 proc fit::read_log {path} {
     if {![file exists $path]} {
         error "fit: $path is missing"
@@ -293,10 +297,22 @@ proc fit::read_log {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
+    set fallback ""
     foreach line [split $text \n] {
+        if {[regexp {gmin stepping failed|source stepping failed} $line]} {
+            set fallback [string trim $line]
+            continue
+        }
+        if {[regexp {Transient op finished successfully} $line]} {
+            set fallback ""
+            continue
+        }
         if {[regexp {^\s*Error\M|\mfailed\M|[Tt]imestep too small|aborted|\m[Nn][Aa][Nn]\M} $line]} {
             error "fit: simulation error in $path: [string trim $line]"
         }
+    }
+    if {$fallback ne ""} {
+        error "fit: simulation error in $path: $fallback, with no operating point after it"
     }
     return $text
 }

@@ -83,6 +83,9 @@ set trim_lp [fit::read_line [file join $cases model_trim_good.log] trim_lp 3]
 check "HP trim code and bias" [expr {[lindex $trim_hp 0] == 33 && [near [lindex $trim_hp 2] 0.448994 1e-9]}]
 check "LP trim code and current" [expr {[lindex $trim_lp 0] == 32 && [near [lindex $trim_lp 1] 0.00401832 1e-12]}]
 fails "timestep too small" {fit::read_line [file join $cases model_trim_timestep.log] trim_hp 3} "*simulation error*"
+set fallback [fit::read_line [file join $cases model_trim_fallback.log] trim_lp 3]
+check "operating point found by the transient fallback" [expr {[lindex $fallback 0] == 32}]
+fails "stepping failed with no fallback after it" {fit::read_line [file join $cases model_trim_no_fallback.log] trim_lp 3} "*no operating point after it*"
 fails "a trim line twice" {fit::read_line [file join $cases model_trim_twice.log] trim_lp 3} "*twice*"
 fails "reference line short" {fit::read_line [file join $cases model_reference_short.log] reference 1} "*unreadable*"
 fails "no reference line" {fit::read_line [file join $cases model_trim_good.log] reference 1} "*no 'reference' line*"
