@@ -204,13 +204,13 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U8
      - The chip bench took 27 minutes a corner on 0.1 ns steps.
      - serious
-     - Open. Steps of at most 1 ns took 42.5 min at tt, because the truncation control alone then carries the bursts, so the 0.1 ns limit stays. The bench now ends after its HP burst at 20 us and is allowed 100 minutes.
+     - The calibration runs on steps set by the truncation error alone, and a stop at 19.59 us and a resume put a 20 ps limit on the 0.3 us burst (design notes, Chip bench time). The HP output at tt reads 14.54 dBm against 14.49 dBm from a 0.4 us burst (schematic). Open: the bench took 12.7 min at tt on the loaded machine against the 8 minutes aimed at, because the burst's steps average 6 ps.
      - chip CPU time in the README; pending list
    * - U9
      - The fault meant to move the model named a chip-bench row.
      - minor
-     - Open. No model row passes yet, so no model row can catch the fault, and its chip rerun took CI past its time. The fault is not run and stands on the pending list.
-     - pending list
+     - The planted fault model_source_ohm gives the model 50 ohm a side for its source, so it drives the blocks 3 dB too hard, and names model_agreement, which the model meets at tt. A fault in the circuit reaches the model's blocks and its transistor reference alike, so it cannot move model_agreement, and the earlier coupling-capacitor fault, caught only by main_tt on the chip bench, was dropped.
+     - signoff run, the fault's row
    * - U10
      - Each cell's switch-on kicked its gate through the coupling capacitor, 300 mA for 80 ns.
      - serious
