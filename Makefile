@@ -61,6 +61,7 @@ check:
 	tclsh tests/crossings_test.tcl
 	tclsh tests/iq_probe_test.tcl
 	tclsh tests/cal_post_test.tcl
+	tclsh tests/settled_test.tcl
 
 test: all check
 	@status=0; \

@@ -40,16 +40,25 @@ save v(xdut.code_hp5) v(xdut.code_hp4) v(xdut.code_hp3) v(xdut.code_hp2) v(xdut.
 * over 50 minutes a corner, nearly all of it in the calibration.
 set nostepsizelimit
 stop when time > 19.59u
-tran 20p 19.9u
+tran 20p 19.95u
 delete all
 unset nostepsizelimit
 resume
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let pload = (v(rfout_p)-v(rfout_n))^2/50
-meas tran pout_hp avg pload from=19.85u to=19.9u
-meas tran hp_on_min min v(xdut.hp_on) from=19.6u to=19.9u
-meas tran err_max max v(err) from=19.6u to=19.9u
+
+* three 50 ns windows from 200 ns into the burst, for the post-processing's settled output
+let window = 0
+while window lt 3
+  let t1 = 19.8u + 50n*window
+  let t2 = t1 + 50n
+  meas tran pw avg pload from=$&t1 to=$&t2
+  echo "window_point pout $&window $&pw"
+  let window = window + 1
+end
+meas tran hp_on_min min v(xdut.hp_on) from=19.6u to=19.95u
+meas tran err_max max v(err) from=19.6u to=19.95u
 
 meas tran h5 find v(xdut.code_hp5) at=19.6u
 meas tran h4 find v(xdut.code_hp4) at=19.6u
@@ -60,15 +69,13 @@ meas tran h0 find v(xdut.code_hp0) at=19.6u
 let vt = v(v12)[0]/2
 let code_hp = 32*(h5 gt vt) + 16*(h4 gt vt) + 8*(h3 gt vt) + 4*(h2 gt vt) + 2*(h1 gt vt) + (h0 gt vt)
 let ready_us = (t_ready - t_en)*1e6
-let hp_pout_dbm = 10*log10(pout_hp/1m)
-
-* a burst that missed its cell gives no output figure
+let burst_valid = 1
 if hp_on_min lt 0.6 or err_max gt 0.6
   echo "chip: the high-power cell was not on through its burst, or ERR rose"
-  let hp_pout_dbm = -100
+  let burst_valid = 0
 end
 echo "code_hp = $&code_hp"
 echo "ready_us = $&ready_us"
-echo "hp_pout_dbm = $&hp_pout_dbm"
+echo "burst_valid = $&burst_valid"
 .endc
 .end

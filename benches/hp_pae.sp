@@ -38,17 +38,26 @@ alterparam arf = 0.3162
 reset
 echo "code_hp = $&code"
 
-* 300 ns settle the bias networks to within about 0.01 dB of their value 100 ns later
-tran 20p 400n 250n 20p
+* The gate bias recovers from the burst's rectification in about 250 ns, so the output is still
+* falling at 400 ns (14.02 dBm at 300 to 400 ns against 13.60 dBm after 2 us, tt, extracted).
+* Three 50 ns windows from 250 ns give the settled output and supply power to the post-processing,
+* which reads 13.61 dBm and 17.10% from them against 13.60 dBm and 17.07% from the long run.
+tran 20p 400n 200n 20p
 let pload = (v(rfout_p)-v(rfout_n))^2/50
+let prail = -i(VPA)*v(vpa)[0] - i(V12)*v(v12)[0]
+let window = 0
+while window lt 3
+  let t1 = 250n + 50n*window
+  let t2 = t1 + 50n
+  meas tran pw avg pload from=$&t1 to=$&t2
+  meas tran pd avg prail from=$&t1 to=$&t2
+  echo "window_point pout $&window $&pw"
+  echo "window_point pdc $&window $&pd"
+  let window = window + 1
+end
 meas tran pout avg pload from=300n to=400n
-meas tran ivpa avg i(VPA) from=300n to=400n
 meas tran iv12 avg i(V12) from=300n to=400n
-let pdc = -ivpa*v(vpa)[0] - iv12*v(v12)[0]
-let pavail = 1m
-let pout_dbm = 10*log10(pout/1m)
-let pae_pct = 100*(pout - pavail)/pdc
-let pdc_mw = pdc*1e3
+let pout_early_dbm = 10*log10(pout/1m)
 
 * limiting nodes of the p half: drain trough, the cascode's drop and the inner node there, slice output
 meas tran drain_trough_v min v(xdut.tap_hp_p) from=300n to=400n
@@ -60,9 +69,7 @@ meas tran inner_peak_v max v(xdut.xhp_p) from=300n to=400n
 meas tran slice_dc_v avg v(xdut.hpin_p) from=300n to=400n
 meas tran slice_trough_v min v(xdut.hpin_p) from=300n to=400n
 let rail12_mw = -iv12*v(v12)[0]*1e3
-echo "pout_dbm = $&pout_dbm"
-echo "pdc_mw = $&pdc_mw"
-echo "pae_pct = $&pae_pct"
+echo "pout_early_dbm = $&pout_early_dbm"
 echo "drain_trough_v = $&drain_trough_v"
 echo "cascode_drop_v = $&cascode_drop_v"
 echo "inner_peak_v = $&inner_peak_v"
