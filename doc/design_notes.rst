@@ -272,3 +272,8 @@ HP output read before the gate bias settled
 The HP benches read their output 300 to 500 ns after the RF started, on the plan's estimate of a 54 ns bias network. The model's block runs with long holds showed that the chain recovers from the burst's rectification far more slowly, because the DAC's output resistance adds to the 5 kohm feeds and the 20 pF coupling capacitors: about 120 ns with an ideal gate bias and about 250 ns through the DAC. A 2 us run of hp_pae at tt on the drawn core (extracted) located it. The output fell from 14.02 dBm (300 to 400 ns) through 13.79 dBm (500 to 600 ns) to 13.60 dBm, and the PAE from 18.09% to 17.07%, each step about two thirds of the one before it in 100 ns windows. The earlier figures of hp_pae and of the chip bench were therefore 0.3 to 0.4 dB high.
 
 Longer runs would have tripled the time of the chip bench, so hp_pae and chip now average three equal 50 ns windows and take the final value of a single-exponential recovery through them (Aitken's extrapolation, in benches/lib/settled.tcl). From the windows at 250 to 400 ns the extrapolation gives 13.61 dBm and 17.10% against 13.60 dBm and 17.07% at the end of the 2 us run, and from the windows at 200 to 350 ns it gives 13.62 dBm, so the chip bench uses the earlier windows and its burst grew by only 50 ns. The LP chain rises by less than 0.01 dB between 300 and 450 ns (lp_pae at tt), so lp_pae keeps its window. The sweep's 150 ns steps are read as they are, so its P1dB and saturated output are taken on a bias that has not recovered, within its printed window spread.
+
+HP tank tuned below the carrier with the drawn core
+---------------------------------------------------
+
+With the settled reading, the HP output at tt was 13.61 dBm (hp_pae, extracted core). The same bench at 1.7 and 1.9 GHz gave 14.17 and 12.97 dBm, so the winding and the drain capacitance resonated below the carrier: the extracted core adds capacitance on the taps that the schematic's retune did not see. Scaling every section of the winding by one factor (the inductance per turn squared) gave 13.89 dBm at 0.89, 14.06 dBm at 0.80, 14.16 dBm and 18.81% PAE at 0.70, and 14.16 dBm and 18.55% at 0.60 (hp_pae at tt, extracted, the cells' netlist edited by hand). The winding now has 3.20 pH per turn squared in place of 4.57 pH, so the HP section is 1.693 nH a half, and the tap ratio is unchanged.
