@@ -277,3 +277,17 @@ HP tank tuned below the carrier with the drawn core
 ---------------------------------------------------
 
 With the settled reading, the HP output at tt was 13.61 dBm (hp_pae, extracted core). The same bench at 1.7 and 1.9 GHz gave 14.17 and 12.97 dBm, so the winding and the drain capacitance resonated below the carrier: the extracted core adds capacitance on the taps that the schematic's retune did not see. Scaling every section of the winding by one factor (the inductance per turn squared) gave 13.89 dBm at 0.89, 14.06 dBm at 0.80, 14.16 dBm and 18.81% PAE at 0.70, and 14.16 dBm and 18.55% at 0.60 (hp_pae at tt, extracted, the cells' netlist edited by hand). The winding now has 3.20 pH per turn squared in place of 4.57 pH, so the HP section is 1.693 nH a half, and the tap ratio is unchanged.
+
+Model composed from an ideal-sine cell curve read low
+-----------------------------------------------------
+
+The model read 13.20 dBm at 0 dBm available against 14.35 dBm from its transistor reference (tt, schematic). At the same gate amplitude the HP cell gives 0.5 to 1.2 dB more output when its own slice drives it than when an ideal sine behind 38 ohm does (14.3 against about 13.1 dBm at about 0.48 V at the gate), probably through the harmonics of the slice at the gate, which were not isolated. The cell's curve is now read at its gate in the slice's own deck, so the ideal-sine deck is gone. Each block is a Rapp limiter on a gain that expands from its small-signal value by a bounded factor, g(x) = gain (1 + expansion u) / (1 + u) with u = (x / onset)^2, which holds the cell's expansion of about 1.8 dB before its compression. The earlier exp(expansion x^2) gain fitted the same data only with a 67-fold gain term.
+
+The block runs with long holds showed that the chain recovers from rectification in about 250 ns (section HP output read before the gate bias settled). Steps held 100 ns with no correction left 0.46 dB of ramp error (tt, schematic), and a 120 ns recovery used for the reference as well left 0.28 dB at 0 dBm. The model now reads each HP step as the final value of a single-exponential recovery from its two 20 ns half windows, with 120 ns for the slice and 250 ns for the reference, which lands within 0.03 dB of 1.6 us holds. On the drawn core before the winding was retuned, the model gave 13.63 dBm at 0 dBm available against 13.59 dBm from its transistor reference, a largest ramp error of 0.10 dB and a P1dB of 12.49 dBm against the reference's 12.59 dBm (model at tt).
+
+At ss_hot the LP path reaches only 6.66 dBm, so the bench prints the LP path's largest output in place of the input for 10 dBm. At ss_cold the trim's operating point fell back to a transient operating point, which the model's log check refused, and the trim now takes such a point where the fallback reports success, because the trim reads the cells' drain current and no latch carries it.
+
+Sign-off run time
+-----------------
+
+The CI run of c3ee34d on a clean clone took 88 minutes on 8 cores, against the 30 aimed at: 61 minutes for the specification runs, 24 for the planted faults and 3 for the core's own configuration. Three things set it, read from the run folders. The sweep (20.2 min) started last among the specification runs. lp_pae at ss_cold took 28.1 min, because its input search bisects towards the top of its range, where the LP output stays at 9.84 dBm, and used all eight passes; a pass within a fraction of a dB of the top that stays short should end the search as a pass at the top does. At ss_cold every operating point of the cal post-processing's DAC levels falls back to a transient operating point, about 10 minutes a run. The faults ran one after another, the model fault alone about 13 minutes.

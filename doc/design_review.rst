@@ -170,12 +170,12 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
      - The model's trim and transistor reference read the P half across the winding inductor, which drops nothing at DC, so the model trimmed to code 53 and about 32 mA.
      - serious
      - One probe, benches/lib/iq_probe.spice, reads both halves across the primary series resistors and is included by every deck that trims or measures Iq.
-     - model at tt trims to code 33 and 16.14 mA, the same code as hp_pae at tt
+     - model at tt trims to code 32 and 15.94 mA, the same code as hp_pae at tt (extracted core)
    * - U2
      - Each decision came 0.5 us after its trial code while VB_HP needs about 1 us to settle within a quarter LSB.
      - serious
      - The comparator is strobed on the falling clock edge in the last cycle of each phase, and the HP bits get four, three, three and then two cycles. READY comes at 16.9 us.
-     - cal prints settle_hp_lsb and settle_lp_lsb: 0.012 and 0.034 LSB at tt
+     - cal prints settle_hp_lsb and settle_lp_lsb: 0.009 and 0.029 LSB at tt (extracted core), against levels from an operating point of the macro at every code
    * - U3
      - With the cascode gate at VPA the on common-source device sees up to 2.18 V at 2.0 V and +6 dBm.
      - serious
@@ -185,7 +185,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
      - The HP knee is the cascode's drop at the current peak.
      - serious
      - Open. A wider cascode with the lowered gate and a retuned winding gave less output, because the inner node's own capacitance swings about 1 V each cycle (design notes).
-     - hp_pae prints drain_trough_v and cascode_drop_v (0.59 V and 0.49 V at tt)
+     - hp_pae prints drain_trough_v and cascode_drop_v (0.45 V and 0.36 V at tt, extracted core, retuned winding)
    * - U5
      - The HP slice rests at 0.305 V near triode and draws 49 mW.
      - serious
@@ -204,7 +204,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U8
      - The chip bench took 27 minutes a corner on 0.1 ns steps.
      - serious
-     - The calibration runs on steps set by the truncation error alone, and a stop at 19.59 us and a resume put a 20 ps limit on the 0.3 us burst (design notes, Chip bench time). The HP output at tt reads 14.54 dBm against 14.49 dBm from a 0.4 us burst (schematic). Open: the bench took 12.7 min at tt on the loaded machine against the 8 minutes aimed at, because the burst's steps average 6 ps.
+     - The calibration runs on steps set by the truncation error alone, and a stop at 19.59 us and a resume put a 20 ps limit on the 0.3 us burst (design notes, Chip bench time). The HP output at tt read 14.54 dBm against 14.49 dBm from a 0.4 us burst (schematic); the bench now takes the settled output from three windows of the bias's recovery (design notes). Open: the bench took 12.0 to 19.3 min a corner in the CI run of c3ee34d against the 8 minutes aimed at, because the burst's steps average 6 ps, and the whole CI run took 88 minutes (design notes, Sign-off run time).
      - chip CPU time in the README; pending list
    * - U9
      - The fault meant to move the model named a chip-bench row.
@@ -214,7 +214,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U10
      - Each cell's switch-on kicked its gate through the coupling capacitor, 300 mA for 80 ns.
      - serious
-     - The slice wakes one cycle before its gate is released, its header turns on through a resistor and off at once, and a switch across each 5 kohm feed is closed for the first cycle after release. No overshoot remains; the HP current settles in about 1.0 us against 0.5 us, which is open.
+     - The slice wakes one cycle before its gate is released, its header turns on through a resistor and off at once, and a switch across each 5 kohm feed is closed for the first cycle after release. No overshoot remains; the HP current settles in 0.98 us at tt against 0.5 us, which is open (extracted core).
      - cal prints overshoot and switch-on settling for each cell at every corner
    * - U11
      - A PA supply rising after EN was calibrated silently wrong.

@@ -41,9 +41,17 @@ proc run_log {bench corner} {
 }
 
 # name = value lines, kept only where the value is a number
+# the deck's run log, then the figures of its post-processing where it has one
 proc figures {bench corner} {
     set result [dict create]
-    foreach line [split [run_log $bench $corner] \n] {
+    set text [run_log $bench $corner]
+    set post [file join [run_folder $bench $corner] post.log]
+    if {[file exists $post]} {
+        set handle [open $post]
+        append text \n [read $handle]
+        close $handle
+    }
+    foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line - name value]
                 && [string is double -strict $value]} {
             dict set result $name $value
@@ -166,7 +174,7 @@ proc plot_hp_sweep {} {
         append sources ", hp_pae at tt"
     }
 
-    append script "set title 'HP output and gain ($sources, schematic)'\n"
+    append script "set title 'HP output and gain ($sources, extracted core)'\n"
     append script "set xlabel 'available input power (dBm)'\nset ylabel 'output (dBm), gain (dB)'\n"
     append script "set key left top\n"
     append script "plot [join $curves {, }]\n"
@@ -198,7 +206,7 @@ proc plot_lp_sweep {} {
         lappend curves "\$single using 1:2 with points pointtype 9 pointsize 2 title 'PAE, lp_pae'"
         append sources ", lp_pae at tt"
     }
-    append script "set title 'LP PAE against output power ($sources, schematic)'\n"
+    append script "set title 'LP PAE against output power ($sources, extracted core)'\n"
     append script "set xlabel 'output power (dBm)'\nset ylabel 'PAE (%)'\nset y2label 'gain (dB)'\n"
     append script "set y2tics\nset ytics nomirror\nset key left top\n"
     append script "set arrow from 10, graph 0 to 10, graph 1 nohead dashtype 2 linecolor 'black'\n"
@@ -212,7 +220,7 @@ proc plot_iq_corners {} {
     set rows {}
     set absent {}
     set samples {}
-    foreach folder [glob -nocomplain -directory [file join $::runs jactap.sim.cal spec cal] tt_sample_*] {
+    foreach folder [glob -nocomplain -directory [file dirname [run_folder cal tt]] tt_sample_*] {
         if {[regexp {tt_sample_([0-9]+)$} $folder - index]} {
             lappend samples $index
         }
@@ -255,7 +263,7 @@ proc plot_iq_corners {} {
     } else {
         note "iq_corners: no mismatch sample of cal at tt holds both currents"
     }
-    append caption ", schematic"
+    append caption ", extracted core"
     set script [datablock iq $rows]
     append script "set xtics ([join $labels {, }]) rotate by 45 right\n"
     append script "set xrange \[0.5:[expr {$position + 0.5}]\]\nset key off\n"
@@ -286,7 +294,7 @@ proc plot_iq_temp {} {
     set code_hp [figure $values code_hp iq_temp tt]
     set code_lp [figure $values code_lp iq_temp tt]
     set script [datablock held $rows]
-    append script "set title 'Iq trimmed at 27 C and held (iq_temp at tt, codes $code_hp and $code_lp, schematic)'\n"
+    append script "set title 'Iq trimmed at 27 C and held (iq_temp at tt, codes $code_hp and $code_lp, extracted core)'\n"
     append script "set xlabel 'temperature (C)'\nset ylabel 'HP Iq (mA)'\nset y2label 'LP Iq (mA)'\n"
     append script "set xtics (-40, 27, 105)\nset ytics nomirror\nset y2tics\nset key right top\n"
     append script "set yrange \[[expr {$::target_hp_ma * 0.8}]:[expr {$::target_hp_ma * 1.2}]\]\n"
@@ -315,7 +323,7 @@ proc plot_cal_wave {} {
         lappend rows [list [expr {$time * 1e6}] $vb_hp $vb_lp $code_hp $code_lp $ready]
     }
     set script [datablock wave $rows]
-    append script "set multiplot layout 3,1 title 'Calibration from EN (cal at tt, schematic, logic co-simulated)'\n"
+    append script "set multiplot layout 3,1 title 'Calibration from EN (cal at tt, extracted core, logic co-simulated)'\n"
     append script "set lmargin 10\nset key left top\nset format x ''\n"
     append script "set ylabel 'gate bias (V)'\nset ytics 0.1\n"
     append script "plot \$wave using 1:2 with lines title 'VB_HP', \$wave using 1:3 with lines title 'VB_LP'\n"
