@@ -46,44 +46,28 @@ fails "duplicate subcircuit" {
 } "*defined twice*"
 
 # missing and garbled netlists
-fails "missing netlist" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_does_not_exist.spice]
-} "*cannot be read*"
+# a netlist that reading alone must refuse
+proc refused {name file pattern} {
+    set script "set scratch \[dict create\]\nstress::read_netlist scratch [list [case $file]]"
+    uplevel 1 [list fails $name $script $pattern]
+}
+refused "missing netlist" stress_does_not_exist.spice "*cannot be read*"
 fails "unknown subcircuit" {
     set scratch [dict create]
     set elements [stress::read_netlist scratch [case stress_unknown_cell.spice]]
     stress::flatten $scratch $elements
 } "*unknown subcircuit no_such_cell*"
-fails "garbled instance" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_garbled_instance.spice]
-} "*bad parameter 'l'*"
+refused "garbled instance" stress_garbled_instance.spice "*bad parameter 'l'*"
 fails "three-node MOS" {
     set scratch [dict create]
     set elements [stress::read_netlist scratch [case stress_port_count.spice]]
     stress::flatten $scratch $elements
 } "*needs four nodes*"
-fails "unknown element" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_unknown_element.spice]
-} "*unknown element 'Zfoo'*"
-fails "bare MOS element" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_bare_mos.spice]
-} "*unknown element 'M1'*"
-fails "unbalanced bracket" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_unbalanced.spice]
-} "*unbalanced brackets*"
-fails "leading continuation" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_leading_continuation.spice]
-} "*continuation with nothing to continue*"
-fails "unclosed subcircuit" {
-    set scratch [dict create]
-    stress::read_netlist scratch [case stress_no_ends.spice]
-} "*has no .ends*"
+refused "unknown element" stress_unknown_element.spice "*unknown element 'Zfoo'*"
+refused "bare MOS element" stress_bare_mos.spice "*unknown element 'M1'*"
+refused "unbalanced bracket" stress_unbalanced.spice "*unbalanced brackets*"
+refused "leading continuation" stress_leading_continuation.spice "*continuation with nothing to continue*"
+refused "unclosed subcircuit" stress_no_ends.spice "*has no .ends*"
 
 # reduction on a hand-made table
 # Device a (d=na, g=ga, s=0) peaks at gs 1.4, gd 1.7 and ds 1.0, so gd is its

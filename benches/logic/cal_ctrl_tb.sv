@@ -307,6 +307,17 @@ module cal_ctrl_tb;
     end_case();
   endtask
 
+  task automatic rail_case(input string name, input real hp_centre, input real lp_centre,
+                           input logic mode_value, input int hp_code, input int lp_code);
+    begin_case(name);
+    set_loop(hp_centre, lp_centre);
+    start(mode_value);
+    wait_ready();
+    check(dut.doubt === 1'b0, "both final-code checks pass");
+    check_result(hp_code, lp_code, mode_value, 1'b1);
+    end_case();
+  endtask
+
   task automatic switch_mode(input logic mode_value, input int code);
     int off_cycles = 0;
     int on_edge = 0;
@@ -682,37 +693,10 @@ module cal_ctrl_tb;
     end_case();
 
     // the checks at code + 1 and at code pass here, so err comes from the code alone
-    begin_case("HP code 0 raises err");
-    set_loop(0.8, 30.4);
-    start(1'b1);
-    wait_ready();
-    check(dut.doubt === 1'b0, "both final-code checks pass");
-    check_result(0, ideal_code(30.4, LP_STEP), 1'b1, 1'b1);
-    end_case();
-
-    begin_case("HP code 63 raises err");
-    set_loop(63.8, 30.4);
-    start(1'b1);
-    wait_ready();
-    check(dut.doubt === 1'b0, "both final-code checks pass");
-    check_result(63, ideal_code(30.4, LP_STEP), 1'b1, 1'b1);
-    end_case();
-
-    begin_case("LP code 0 raises err");
-    set_loop(30.4, 0.8);
-    start(1'b0);
-    wait_ready();
-    check(dut.doubt === 1'b0, "both final-code checks pass");
-    check_result(ideal_code(30.4, HP_STEP), 0, 1'b0, 1'b1);
-    end_case();
-
-    begin_case("LP code 63 raises err");
-    set_loop(30.4, 63.8);
-    start(1'b0);
-    wait_ready();
-    check(dut.doubt === 1'b0, "both final-code checks pass");
-    check_result(ideal_code(30.4, HP_STEP), 63, 1'b0, 1'b1);
-    end_case();
+    rail_case("HP code 0 raises err", 0.8, 30.4, 1'b1, 0, ideal_code(30.4, LP_STEP));
+    rail_case("HP code 63 raises err", 63.8, 30.4, 1'b1, 63, ideal_code(30.4, LP_STEP));
+    rail_case("LP code 0 raises err", 30.4, 0.8, 1'b0, ideal_code(30.4, HP_STEP), 0);
+    rail_case("LP code 63 raises err", 30.4, 63.8, 1'b0, ideal_code(30.4, HP_STEP), 63);
 
     calibration_case("codes 1 and 62 keep err low", 1.8, 62.8, 1'b1);
     calibration_case("codes 62 and 1 keep err low", 62.8, 1.8, 1'b0);
