@@ -250,7 +250,7 @@ After release the HP gates charge from VSS. A switch across each 5 kohm feed, cl
 Chip bench time
 ---------------
 
-The chip bench ran every step at 0.1 ns or less over the whole calibration, 27 minutes a corner. With steps of at most 1 ns, the same deck without rf took 4.5 min at tt (23.1 us, the logic acting), but with its two 0.4 us bursts it took 42.5 min (signoff sim, tt, schematic, HP output 14.49 dBm), because the truncation control shortened and rejected steps far more in the bursts than a fixed 0.1 ns limit does. The 0.1 ns limit was restored, but under the full load of the CI run every corner of the chip bench passed its 60 minute limit. The bench now ends after its HP burst at 20 us, without the LP burst and the change of MODE, which the cal bench covers, and it is allowed 100 minutes. A limit that changes between the calibration and the bursts is what the bench needs, and ngspice's transient analysis has one limit for the whole run.
+The chip bench ran every step at 0.1 ns or less over the whole calibration, 27 minutes a corner. With steps of at most 1 ns, the same deck without rf took 4.5 min at tt (23.1 us, the logic acting), but with its two 0.4 us bursts it took 42.5 min (signoff sim, tt, schematic, HP output 14.49 dBm), because the truncation control shortened and rejected steps far more in the bursts than a fixed 0.1 ns limit does. The 0.1 ns limit was restored, but under the full load of the CI run every corner of the chip bench passed its 60 minute limit. The bench now ends after its HP burst at 20 us, without the LP burst and the change of MODE, which the cal bench covers, and it is allowed 100 minutes. A limit that changes between the calibration and the bursts is what the bench needs, and a transient analysis in ngspice is given one limit when it starts.
 
 ngspice takes the step limit of a paused run again when the run resumes. With the variable nostepsizelimit set the limit is a fiftieth of the run, and without it the limit is the printing step. The deck therefore sets nostepsizelimit, stops the run at 19.59 us, clears the stop, unsets the variable and resumes with a 20 ps limit through the burst. The calibration then took about 3800 accepted points (tt, schematic). A fixed breakpoint grid through the burst instead (a pulse source with edges every 50 or 100 ps) was far slower, because each breakpoint restarts the integration at a tenth of the previous step, and it covered only 8 to 15 ns of burst a minute.
 
