@@ -209,7 +209,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U9
      - The fault meant to move the model named a chip-bench row.
      - minor
-     - The planted fault model_source_ohm gives the model 50 ohm a side for its source, so it drives the blocks 3 dB too hard, and names model_agreement, which the model meets at tt. A fault in the circuit reaches the model's blocks and its transistor reference alike, so it cannot move model_agreement, and the earlier coupling-capacitor fault, caught only by main_tt on the chip bench, is kept in tests/faults but not run. Open: the fault that moves a model figure is now a slip in the model's code, while the specification asks for it in a circuit (pending list).
+     - The planted fault model_source_ohm gives the model 50 ohm a side for its source, so it drives the blocks 3 dB too hard, and names model_agreement, which the model meets at tt. A fault in the circuit reaches the model's blocks and its transistor reference alike, so it cannot move model_agreement, and the earlier coupling-capacitor fault is kept in tests/faults but not run. It drops the model's P1dB at ff_cold from 15.20 to -8.60 dBm (signoff sim on a patched copy), so hp_p1db would catch it. Open: it is not run by CI yet, for CI's time, so the fault that moves a model figure in CI is a slip in the model's code, while the specification asks for one in a circuit (pending list).
      - signoff run, the fault's row
    * - U10
      - Each cell's switch-on kicked its gate through the coupling capacitor, 300 mA for 80 ns.

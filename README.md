@@ -85,5 +85,5 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | inverted_compare | the logic keeps a bit on the opposite comparator decision | logic_bench |
 | swapped_latch_inputs | replica mirror and IREF copy on the opposite latch sides | iq_hp (codes end on 0, ERR rises, cells stay off) |
 | model_source_ohm | the model takes 50 ohm a side for the 50 ohm differential source, so it drives its blocks 3 dB too hard | model_agreement (0.89 dB with the fault, `signoff sim` at tt) |
-| small_hp_coupling (not run) | HP coupling capacitors drawn at a hundredth of their area | none: it reaches the model's blocks and its transistor reference alike, so it cannot move model_agreement, and was caught only by main_tt when it last ran (pending list, fault_circuit_model) |
+| small_hp_coupling (not run) | HP coupling capacitors drawn at a hundredth of their area | hp_p1db at ff_cold would catch it (15.20 dBm falls to -8.60 dBm, `signoff sim` of the model at ff_cold on a patched copy), but CI does not run it yet, because it reruns the model at four corners (pending list, fault_circuit_model) |
 | open_hold_source | the source strap of each replica hold switch reaches the VSS bus on Metal2 without its via | LVS of pa_core (two open sg13_hv sources) |
