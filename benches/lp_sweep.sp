@@ -7,8 +7,8 @@ lp_sweep: low-power output and PAE with the input stepped from -6 to +8 dBm avai
 * as lp_pae: trapezoidal steps of at most 20 ps, damped a little (xmu 0.4) against trapezoidal ringing
 .option method=trap xmu=0.4 reltol=1e-3 trtol=20
 
-* The first level is held 300 ns and every later one 100 ns, about two time constants of the
-* 54 ns bias networks, so from -1 dBm available upwards the steps are 1 dB.
+* The first level is held 300 ns and every later one 100 ns, over which the output still rises by
+* up to 0.12 dB near 10 dBm (tt), so from -1 dBm available upwards the steps are 1 dB.
 * The deck reads each level back from v(emf), so the grid is written only here.
 .param tfirst=300n thold=100n
 .param pin0=-6 pin1=-3 pin2=-1 pin3=0 pin4=1 pin5=2 pin6=3 pin7=4 pin8=5 pin9=6 pin10=7 pin11=8
