@@ -63,7 +63,7 @@ The first quiescent-current probe took the drop across the primary's series resi
 
 ngspice drops a vector made with ``let`` after the first analysis when the vector was first made inside an analysis's plot. The search loops of lp_pae and stability lost their state this way. Every loop variable is now made before the first analysis, in the constant plot.
 
-The 16-step sweep first listed its input powers with compose values -12 -8 -4 ..., which ngspice reads as one subtraction, so the vector held 8 values and the ramp's measurement loop stopped on an index past its end. The deck now computes each step's input power from its index.
+The shortened sweep first listed its 13 input powers with compose values -12 -8 -4 ..., which ngspice reads as one subtraction, so the vector held 8 values and the ramp's measurement loop stopped on an index past its end. The deck now computes each step's input power from its index.
 
 The input ramp of the sweep and the search of lp_pae first used 0.2 mV squared per mW for the source amplitude instead of 0.2 V squared per mW, which drives 30 dB low.
 
