@@ -63,10 +63,20 @@ check:
 	tclsh tests/cal_post_test.tcl
 	tclsh tests/settled_test.tcl
 
+# the configurations run side by side (the core's own one needs a core or two for its DRC and LVS),
+# each into its log, printed whole once it has ended
 test: all check
-	@status=0; \
+	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

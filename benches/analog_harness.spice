@@ -19,19 +19,25 @@ VSENSE sense_on 0 0
 VSTROBE strobe 0 0
 VBYPASSH bypass_hp 0 0
 VBYPASSL bypass_lp 0 0
-VH5 ch5 0 {v12*mode*(floor(chp/32)-2*floor(chp/64))}
-VH4 ch4 0 {v12*mode*(floor(chp/16)-2*floor(chp/32))}
-VH3 ch3 0 {v12*mode*(floor(chp/8)-2*floor(chp/16))}
-VH2 ch2 0 {v12*mode*(floor(chp/4)-2*floor(chp/8))}
-VH1 ch1 0 {v12*mode*(floor(chp/2)-2*floor(chp/4))}
-VH0 ch0 0 {v12*mode*(chp-2*floor(chp/2))}
+* each code bit from the trimmed code plus an offset source held at 0 V; the DAC level deck sweeps
+* the offset with dc, so that each code starts from the previous code's solution; the sum is
+* rounded, so a swept value a little off its integer still gives that code's bits
+.func code_bit(x, k) {floor(floor(x+0.5)/2^k) - 2*floor(floor(x+0.5)/2^(k+1))}
+VHCODE hcode 0 0
+VLCODE lcode 0 0
+BH5 ch5 0 V={v12*mode}*code_bit(v(hcode)+{chp}, 5)
+BH4 ch4 0 V={v12*mode}*code_bit(v(hcode)+{chp}, 4)
+BH3 ch3 0 V={v12*mode}*code_bit(v(hcode)+{chp}, 3)
+BH2 ch2 0 V={v12*mode}*code_bit(v(hcode)+{chp}, 2)
+BH1 ch1 0 V={v12*mode}*code_bit(v(hcode)+{chp}, 1)
+BH0 ch0 0 V={v12*mode}*code_bit(v(hcode)+{chp}, 0)
 VHH chh 0 {v12*mode*hhalf}
-VL5 cl5 0 {v12*(1-mode)*(floor(clp/32)-2*floor(clp/64))}
-VL4 cl4 0 {v12*(1-mode)*(floor(clp/16)-2*floor(clp/32))}
-VL3 cl3 0 {v12*(1-mode)*(floor(clp/8)-2*floor(clp/16))}
-VL2 cl2 0 {v12*(1-mode)*(floor(clp/4)-2*floor(clp/8))}
-VL1 cl1 0 {v12*(1-mode)*(floor(clp/2)-2*floor(clp/4))}
-VL0 cl0 0 {v12*(1-mode)*(clp-2*floor(clp/2))}
+BL5 cl5 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 5)
+BL4 cl4 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 4)
+BL3 cl3 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 3)
+BL2 cl2 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 2)
+BL1 cl1 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 1)
+BL0 cl0 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 0)
 VLH clh 0 {v12*(1-mode)*lhalf}
 
 xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref

@@ -27,7 +27,10 @@ xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtr
 .control
 set num_threads=1
 set noaskquit
-* steps of up to 5 ns give the same codes, currents and residuals as 1 ns in 60% of the time
+* steps of up to 5 ns give the same codes, currents and residuals as 1 ns in 60% of the time;
+* the logic's A devices make ngspice cut trtol to 1; its default of 7 gave the same codes, currents
+* and HP switch-on at tt, the LP residual 0.028 against 0.029 LSB, in 166 s against 234 s
+set xtrtol=7
 tran 1n 25u 0 5n
 
 * switch-on and strobe waveforms for the post-processing

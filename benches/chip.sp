@@ -38,11 +38,17 @@ save v(xdut.code_hp5) v(xdut.code_hp4) v(xdut.code_hp3) v(xdut.code_hp2) v(xdut.
 * most 20 ps: the limit of a paused run is taken again from its own step when it resumes, and with
 * nostepsizelimit set it is a fiftieth of the run instead. Steps of at most 0.1 ns throughout took
 * over 50 minutes a corner, nearly all of it in the calibration.
+* The logic's A devices make ngspice cut trtol to 1 unless xtrtol is set. The calibration runs at 7
+* (30 s against 63 s, the same codes); the burst keeps 1, because its three windows are
+* extrapolated to the settled output, which read 14.18 dBm at 1, 13.77 dBm at 7 and 13.91 dBm at
+* 20 (tt), and the burst's 12 minutes at 1 are most of the bench's time.
+set xtrtol=7
 set nostepsizelimit
 stop when time > 19.59u
 tran 20p 19.95u
 delete all
 unset nostepsizelimit
+unset xtrtol
 resume
 meas tran t_en when v(en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1

@@ -21,7 +21,7 @@ set noaskquit
 alterparam mode = 0
 
 * vectors made before the first analysis live in the constant plot and survive every run below
-let pin = 2
+let pin = 4
 let slope = 1
 let last_pin = 0
 let last_pout = 0
@@ -32,6 +32,7 @@ let step = 0
 let below = -15
 let top = 12
 let above = 12.01
+let saturating = 0
 
 * trim search: the centre tap carries both cells' drain current
 let code = 0
@@ -77,6 +78,13 @@ while pass lt 8
   if pass gt 0
     let slope = (pout_dbm - last_pout)/(pin - last_pin)
   end
+  * below the target with under 0.3 dB of output a dB of input, the cell is saturating: the next pass
+  * goes to the top of the range, where a short output ends the search (at ss_cold the secant crept
+  * up on the saturated output for eight passes)
+  let saturating = 0
+  if slope lt 0.3 and pout_dbm lt 10 and pass gt 0
+    let saturating = 1
+  end
   if slope lt 0.3
     let slope = 0.3
   end
@@ -90,7 +98,7 @@ while pass lt 8
     let step = -6
   end
   let pin = pin + step
-  if pin gt top
+  if pin gt top or saturating gt 0
     let pin = top
   end
   if pin le below or pin gt above

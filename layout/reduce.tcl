@@ -129,8 +129,19 @@ foreach key [lsort [dict keys $fingers]] {
         incr index
     }
 }
+# Magic lists the capacitors in an order that changes from one extraction to the next, and the
+# order moved the model's P1dB by 0.01 dB through the solver's pivoting; sorted by their nets and
+# renumbered, they come out the same from every build
+set keyed {}
 foreach card $capacitors {
-    puts $out $card
+    lassign $card name a b value
+    lappend keyed [list [lsort [list $a $b]] $value]
+}
+set number 0
+foreach entry [lsort -index 0 $keyed] {
+    lassign $entry nets value
+    puts $out "C$number [lindex $nets 0] [lindex $nets 1] $value"
+    incr number
 }
 puts $out ".ends"
 close $out

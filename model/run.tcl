@@ -55,15 +55,28 @@ proc write_deck {name title lines body {levels {}}} {
     return $path
 }
 
-proc simulate {name} {
+# Each deck is one single-threaded ngspice process. The slices and the reference do not depend on
+# one another, so they run side by side: the bench's critical path is the trim and the reference
+# at tt (it took 13 minutes a run with the decks in turn, and each planted fault aimed at a model
+# row waited for it).
+proc start {name} {
     global dir
     set log [file join $dir $name.log]
-    set start [clock seconds]
-    if {[catch {exec ngspice -b [file join $dir $name.sp] >& $log} message]} {
+    set chan [open |[list ngspice -b [file join $dir $name.sp] >& $log] w]
+    return [list $name $chan $log [clock seconds]]
+}
+
+proc finish {run} {
+    lassign $run name chan log start
+    if {[catch {close $chan} message]} {
         error "ngspice failed on $name.sp, see $log: $message"
     }
     puts "$name: [expr {[clock seconds] - $start}] s"
     return $log
+}
+
+proc simulate {name} {
+    return [finish [start $name]]
 }
 
 # stepped envelope of the source amplitude, the first step held longer to settle the bias networks
@@ -129,14 +142,20 @@ proc write_table {path heading rows} {
 # The cell's curve is read at its gate in this deck, driven by its own slice. Driven from an
 # ideal sine behind 38 ohm instead, the HP cell gave 0.5 to 1.2 dB less output at the same
 # gate amplitude, which is why a model composed from that curve read low.
-proc slice {mode pins vb_hp vb_lp} {
-    global dir frequency
+proc slice_start {mode pins vb_hp vb_lp} {
+    global frequency
     set name [expr {$mode ? "hp" : "lp"}]
     set lines [list ".param mode=$mode vb_hp=$vb_hp vb_lp=$vb_lp frf=$frequency" ".csparam mode=$mode"]
     set lines [concat $lines [envelope_lines [amplitudes $pins]]]
     write_deck $name "model block: [string toupper $name] slice into the [string toupper $name] cell" \
         $lines slice.sp [list [file join benches lib rf_source.spice]]
-    set steps [fit::read_steps [simulate $name] [llength $pins]]
+    return [start $name]
+}
+
+proc slice_read {mode pins run} {
+    global dir
+    set name [expr {$mode ? "hp" : "lp"}]
+    set steps [fit::read_steps [finish $run] [llength $pins]]
     set gates {}
     set outputs {}
     set rows {}
@@ -177,6 +196,13 @@ proc main {} {
     cd $dir
     set levels [list [file join spice jactap_analog.spice] [file join benches lib iq_probe.spice] [file join benches lib rf_source.spice] [file join benches analog_harness.spice]]
 
+    # the transistor reference, only where the agreement row is judged; it trims its own codes
+    if {$corner eq "tt"} {
+        set lines [concat [list ".param frf=$frequency"] [envelope_lines [amplitudes $reference_pins]]]
+        write_deck reference "model reference: jactap_analog ramped in HP" $lines reference.sp $levels
+        set reference_run [start reference]
+    }
+
     # gate bias of each cell from the dc trim searches
     write_deck trim "model block: dc trim search of each mode's code" {} trim.sp $levels
     set log [simulate trim]
@@ -186,8 +212,10 @@ proc main {} {
         [expr {int($code_hp)}] $vb_hp [expr {int($code_lp)}] $vb_lp]
 
     # each slice into its cell and the output network, with the gate bias of the other cell at zero
-    set hp [slice 1 $hp_pins $vb_hp 0]
-    set lp [slice 0 $lp_pins 0 $vb_lp]
+    set hp_run [slice_start 1 $hp_pins $vb_hp 0]
+    set lp_run [slice_start 0 $lp_pins 0 $vb_lp]
+    set hp [slice_read 1 $hp_pins $hp_run]
+    set lp [slice_read 0 $lp_pins $lp_run]
     set blocks [dict create hp_driver [dict get $hp driver] hp_cell [dict get $hp cell] \
         lp_driver [dict get $lp driver] lp_cell [dict get $lp cell]]
     dict for {name params} $blocks {
@@ -234,9 +262,7 @@ proc main {} {
         puts "reference: not run at $corner, the agreement row is judged at tt only"
         return
     }
-    set lines [concat [list ".param frf=$frequency"] [envelope_lines [amplitudes $reference_pins]]]
-    write_deck reference "model reference: jactap_analog ramped in HP" $lines reference.sp $levels
-    set log [simulate reference]
+    set log [finish $reference_run]
     lassign [fit::read_line $log reference 1] code
     set steps [fit::read_steps $log [llength $reference_pins]]
     lappend spreads [spread $steps]

@@ -131,6 +131,33 @@ proc plot_hp_sweep {} {
         "\$sweep using 1:3 with linespoints pointtype 5 title 'gain, sweep'"}
     set sources "sweep at tt"
 
+    # the model bench's transistor reference, read on a settled bias from -12 dBm available
+    set reference [file join [run_folder model tt] reference_ramp.txt]
+    if {[file exists $reference]} {
+        set rows {}
+        set handle [open $reference]
+        while {[gets $handle line] >= 0} {
+            if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+                continue
+            }
+            if {[llength $line] != 4 || ![string is double -strict [lindex $line 0]]
+                    || ![string is double -strict [lindex $line 2]] || [lindex $line 2] <= 0} {
+                close $handle
+                error "unreadable line '$line' in $reference"
+            }
+            lassign $line pin gate power
+            set pout [expr {10.0 * log10($power / 1e-3)}]
+            lappend rows [list $pin $pout [expr {$pout - $pin}]]
+        }
+        close $handle
+        append script [datablock reference $rows]
+        lappend curves "\$reference using 1:2 with linespoints pointtype 6 title 'output, transistor reference'" \
+            "\$reference using 1:3 with linespoints pointtype 4 title 'gain, transistor reference'"
+        append sources ", the model's transistor reference at tt"
+    } else {
+        note "hp_sweep: no transistor reference ramp at tt, so its curve is left out"
+    }
+
     # the HP ramp of a model run with both modes, else the single ramp of an older one
     set ramp ""
     foreach name {model_hp_ramp.txt model_ramp.txt} {
