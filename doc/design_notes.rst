@@ -256,7 +256,7 @@ The chip bench ran every step at 0.1 ns or less over the whole calibration, 27 m
 
 ngspice takes the step limit of a paused run again when the run resumes. With the variable nostepsizelimit set the limit is a fiftieth of the run, and without it the limit is the printing step. The deck therefore sets nostepsizelimit, stops the run at 19.59 us, clears the stop, unsets the variable and resumes with a 20 ps limit through the burst. The calibration then took about 3800 accepted points (tt, schematic). A fixed breakpoint grid through the burst instead (a pulse source with edges every 50 or 100 ps) was far slower, because each breakpoint restarts the integration at a tenth of the previous step, and it covered only 8 to 15 ns of burst a minute.
 
-In the burst the steps still average 6 ps (17300 points over 110 ns, 27% of all steps rejected). The counts were the same with trtol at 20 and at 100, so failed Newton iterations set the step, not the truncation estimate; xmu 0.4 cut the points by 11%. The hp_pae bench, with the same analog blocks and no logic, runs close to its 20 ps limit (500 ns of burst and its trim search in 259 s on the same machine). The cause in the co-simulated macro was not found. With the burst cut to 0.3 us and measured from 19.85 to 19.9 us, the bench reads 14.54 dBm against 14.49 dBm from the same calibration with a 0.4 us burst measured from 19.9 to 20 us (tt, schematic, code 33 in both, signoff sim and a hand run of its deck). The bench took 12.7 minutes at tt on the loaded machine, against more than 43 minutes for the 0.1 ns limit throughout.
+In the burst the steps still average 6 ps (17300 points over 110 ns, 27% of all steps rejected). The counts were the same with trtol at 20 and at 100, which was read then as failed Newton iterations setting the step; xmu 0.4 cut the points by 11%. The cause was found later: the co-simulation's A devices hold trtol at 1 whatever the deck sets (section Sign-off run time). The hp_pae bench, with the same analog blocks and no logic, runs close to its 20 ps limit (500 ns of burst and its trim search in 259 s on the same machine). The cause in the co-simulated macro was not found at the time. With the burst cut to 0.3 us and measured from 19.85 to 19.9 us, the bench reads 14.54 dBm against 14.49 dBm from the same calibration with a 0.4 us burst measured from 19.9 to 20 us (tt, schematic, code 33 in both, signoff sim and a hand run of its deck). The bench took 12.7 minutes at tt on the loaded machine, against more than 43 minutes for the 0.1 ns limit throughout.
 
 Calibration bench time
 ----------------------
@@ -293,3 +293,33 @@ Sign-off run time
 -----------------
 
 The CI run of c3ee34d on a clean clone took 88 minutes on 8 cores, against the 30 aimed at: 61 minutes for the specification runs, 24 for the planted faults and 3 for the core's own configuration. Three things set it, read from the run folders. The sweep (20.2 min) started last among the specification runs. lp_pae at ss_cold took 28.1 min, because its input search bisects towards the top of its range, where the LP output stays at 9.84 dBm, and used all eight passes; a pass within a fraction of a dB of the top that stays short should end the search as a pass at the top does. At ss_cold every operating point of the cal post-processing's DAC levels falls back to a transient operating point, about 10 minutes a run. The faults ran one after another, the model fault alone about 13 minutes.
+
+The logic's co-simulation set the burst's step, not failed Newton steps. With any XSPICE A device in the circuit ngspice cuts trtol to 1 at the start of every analysis, and at every resume, unless the control variable xtrtol is set ("Reducing trtol to 1 for xspice 'A' devices" in each log of cal and chip, and in no log of the RF benches). The trtol of 20 and 100 tried in the chip bench (section Chip bench time) therefore never reached the solver. Runs of the chip deck at tt (extracted core, signoff sim, codes 32 in every run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol, calibration / burst
+     - calibration
+     - burst, 0.35 us
+     - HP output, settled
+   * - 1 / 1 (as committed in c71ff53)
+     - 63 s
+     - about 11 min
+     - 14.18 dBm
+   * - 7 / 1
+     - 30 s
+     - 703 s
+     - 14.19 dBm
+   * - 7 / 7
+     - 37 s
+     - 298 s
+     - 13.77 dBm
+   * - 20 / 20
+     - 
+     - 7.0 min for the whole run
+     - 13.91 dBm
+
+The three burst windows (200 to 350 ns into the burst) lie 0.4 dB above the value that the extrapolation takes, and their ratio (0.81 at trtol 1, 0.86 at 7) sets that correction, so the settled figure moves by 0.3 to 0.4 dB with the step control. hp_pae, which has no A devices, gives 14.16 dBm at its 20 ps limit and trtol 20, 14.25 dBm at 10 ps and 14.30 dBm at trtol 1 (tt, extracted core, 2, 6 and 9.8 minutes): the benches at 20 ps read about 0.15 dB low. The chip bench keeps trtol 1 in its burst and runs its calibration at 7; it takes about 12 minutes at tt, against the 8 aimed at.
+
+Calibration phase under gear: an attempt to run the chip's calibration under gear and its burst under trap, by setting the method between the stop and the resume, ran its calibration in 103 s and had not finished its burst after 17 minutes (tt), so the method set at the resume did not take or gear was kept; it was stopped and dropped.
