@@ -256,7 +256,7 @@ The chip bench ran every step at 0.1 ns or less over the whole calibration, 27 m
 
 ngspice takes the step limit of a paused run again when the run resumes. With the variable nostepsizelimit set the limit is a fiftieth of the run, and without it the limit is the printing step. The deck therefore sets nostepsizelimit, stops the run at 19.59 us, clears the stop, unsets the variable and resumes with a 20 ps limit through the burst. The calibration then took about 3800 accepted points (tt, schematic). A fixed breakpoint grid through the burst instead (a pulse source with edges every 50 or 100 ps) was far slower, because each breakpoint restarts the integration at a tenth of the previous step, and it covered only 8 to 15 ns of burst a minute.
 
-In the burst the steps still average 6 ps (17300 points over 110 ns, 27% of all steps rejected). The counts were the same with trtol at 20 and at 100, which was read then as failed Newton iterations setting the step; xmu 0.4 cut the points by 11%. The cause was found later: the co-simulation's A devices hold trtol at 1 whatever the deck sets (section Sign-off run time). The hp_pae bench, with the same analog blocks and no logic, runs close to its 20 ps limit (500 ns of burst and its trim search in 259 s on the same machine). The cause in the co-simulated macro was not found at the time. With the burst cut to 0.3 us and measured from 19.85 to 19.9 us, the bench reads 14.54 dBm against 14.49 dBm from the same calibration with a 0.4 us burst measured from 19.9 to 20 us (tt, schematic, code 33 in both, signoff sim and a hand run of its deck). The bench took 12.7 minutes at tt on the loaded machine, against more than 43 minutes for the 0.1 ns limit throughout.
+In the burst the steps still average 6 ps (17300 points over 110 ns, 27% of all steps rejected). The counts were the same with trtol at 20 and at 100, which was read then as failed Newton iterations setting the step; xmu 0.4 cut the points by 11%. The cause was found later: the co-simulation's A devices hold trtol at 1 whatever the deck sets (section Step control in the co-simulated benches). The hp_pae bench, with the same analog blocks and no logic, runs close to its 20 ps limit (500 ns of burst and its trim search in 259 s on the same machine). The cause in the co-simulated macro was not found at the time. With the burst cut to 0.3 us and measured from 19.85 to 19.9 us, the bench reads 14.54 dBm against 14.49 dBm from the same calibration with a 0.4 us burst measured from 19.9 to 20 us (tt, schematic, code 33 in both, signoff sim and a hand run of its deck). The bench took 12.7 minutes at tt on the loaded machine, against more than 43 minutes for the 0.1 ns limit throughout.
 
 Calibration bench time
 ----------------------
@@ -294,7 +294,21 @@ Sign-off run time
 
 The CI run of c3ee34d on a clean clone took 88 minutes on 8 cores, against the 30 aimed at: 61 minutes for the specification runs, 24 for the planted faults and 3 for the core's own configuration. Three things set it, read from the run folders. The sweep (20.2 min) started last among the specification runs. lp_pae at ss_cold took 28.1 min, because its input search bisects towards the top of its range, where the LP output stays at 9.84 dBm, and used all eight passes; a pass within a fraction of a dB of the top that stays short should end the search as a pass at the top does. At ss_cold every operating point of the cal post-processing's DAC levels falls back to a transient operating point, about 10 minutes a run. The faults ran one after another, the model fault alone about 13 minutes.
 
-The logic's co-simulation set the burst's step, not failed Newton steps. With any XSPICE A device in the circuit ngspice cuts trtol to 1 at the start of every analysis, and at every resume, unless the control variable xtrtol is set ("Reducing trtol to 1 for xspice 'A' devices" in each log of cal and chip, and in no log of the RF benches). The trtol of 20 and 100 tried in the chip bench (section Chip bench time) therefore never reached the solver. Runs of the chip deck at tt (extracted core, signoff sim, codes 32 in every run):
+The CI run of e975fea on a clean clone took 41 minutes (exit 0, jactap SIGNOFF OPEN with 19 of 24 specification items, faults 3 of 3, pa_core SIGNOFF PASS): 32.5 minutes of specification runs and 8 of planted faults, with the core's own configuration run beside them. The changes, each checked by a `signoff sim` run at tt or at the corner named before the CI run:
+
+- cal: the logic's A devices held trtol at 1; at xtrtol 7 the codes, currents and HP switch-on were the same at tt, in 166 s against 234 s (section Step control in the co-simulated benches). In CI a run took about 2.8 minutes.
+- cal post-processing: the DAC levels come from one dc sweep of a code offset per cell, each code starting from the last one's solution, in place of 128 separate operating points; at tt the levels agreed with the operating points within 1 uV, and at ss_cold the deck took 1 minute against about 10. The first sweep printed pairs of equal levels at ss_cold, because the bits were taken from the swept value without rounding; they are now rounded, and only the integer points of the sweep are printed.
+- model: its HP and LP slices and its transistor reference, which do not depend on one another, run side by side: 7.3 minutes at tt against 13 (signoff sim), 9.1 minutes in the CI run, and the fault aimed at model_agreement with it.
+- sweep: four 2 dB steps from 0 to +6 dBm available (0.56 us, 4 minutes in CI), as it is the last run of the sign-off. Its saturated output reads 15.92 dBm against 15.70 dBm from the 16 steps from -12 dBm, because the bias has had less time to recover from the rectification; the transistors' curve below compression is the model bench's transistor reference, read on a settled bias.
+- lp_pae: a pass below 10 dBm whose slope is under 0.3 dB a dB sends the next pass to the top of the range, so at ss_cold the search took 4 passes against 8 (signoff sim starting at 2 dBm available); it now starts at 4 dBm, near the answer at tt (4.23 dBm), and took 3 passes at every corner but ff_cold (4) in the CI run, 8 to 11.5 minutes a run under the run's load.
+- The extracted capacitors of the core are sorted by their nets: Magic's order changed between builds and moved the model's P1dB by 0.01 dB.
+
+What sets the 41 minutes now: the chip bench (12.6 to 18.6 minutes a corner, section Step control in the co-simulated benches), 24 cal runs of about 2.8 minutes, lp_pae at 8 to 11.5 minutes a corner, and the model at tt, whose transistor reference (about 7 minutes) sets the fault phase. The rows are run in the order of the locked limits, so the sweep, the stress runs and the flow come last.
+
+Step control in the co-simulated benches
+----------------------------------------
+
+The logic's co-simulation set the chip burst's step, not failed Newton steps. With any XSPICE A device in the circuit ngspice cuts trtol to 1 at the start of every analysis, and at every resume, unless the control variable xtrtol is set ("Reducing trtol to 1 for xspice 'A' devices" in each log of cal and chip, and in no log of the RF benches). The trtol of 20 and 100 tried in the chip bench (section Chip bench time) therefore never reached the solver. Runs of the chip deck at tt (extracted core, signoff sim, codes 32 in every run):
 
 .. list-table::
    :header-rows: 1

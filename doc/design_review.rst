@@ -204,12 +204,12 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U8
      - The chip bench took 27 minutes a corner on 0.1 ns steps.
      - serious
-     - The calibration runs on steps set by the truncation error alone, and a stop at 19.59 us and a resume put a 20 ps limit on the 0.3 us burst (design notes, Chip bench time). The HP output at tt read 14.54 dBm against 14.49 dBm from a 0.4 us burst (schematic); the bench now takes the settled output from three windows of the bias's recovery (design notes). Open: the bench took 12.0 to 19.3 min a corner in the CI run of c3ee34d against the 8 minutes aimed at, because the burst's steps average 6 ps, and the whole CI run took 88 minutes (design notes, Sign-off run time).
+     - The calibration runs on steps set by the truncation error alone, and a stop at 19.59 us and a resume put a 20 ps limit on the 0.3 us burst (design notes, Chip bench time). The HP output at tt read 14.54 dBm against 14.49 dBm from a 0.4 us burst (schematic); the bench now takes the settled output from three windows of the bias's recovery (design notes). The burst's short steps came from the co-simulation, which holds trtol at 1 in any circuit with A devices; the calibration now runs at trtol 7 (about 30 s), and the burst keeps 1, because at 7 or 20 its settled output moved by 0.3 to 0.4 dB (design notes, Step control in the co-simulated benches). Open: the bench took 12.6 to 18.6 min a corner in the CI run of e975fea against the 8 minutes aimed at, and the whole CI run took 41 minutes (88 for c3ee34d) against 30 (design notes, Sign-off run time).
      - chip CPU time in the README; pending list
    * - U9
      - The fault meant to move the model named a chip-bench row.
      - minor
-     - The planted fault model_source_ohm gives the model 50 ohm a side for its source, so it drives the blocks 3 dB too hard, and names model_agreement, which the model meets at tt. A fault in the circuit reaches the model's blocks and its transistor reference alike, so it cannot move model_agreement, and the earlier coupling-capacitor fault is kept in tests/faults but not run. It drops the model's P1dB at ff_cold from 15.20 to -8.60 dBm (signoff sim on a patched copy), so hp_p1db would catch it. Open: it is not run by CI yet, for CI's time, so the fault that moves a model figure in CI is a slip in the model's code, while the specification asks for one in a circuit (pending list).
+     - The planted fault model_source_ohm gives the model 50 ohm a side for its source, so it drives the blocks 3 dB too hard, and names model_agreement, which the model meets at tt. A fault in the circuit reaches the model's blocks and its transistor reference alike, so it cannot move model_agreement, and the earlier coupling-capacitor fault is kept in tests/faults but not run. It drops the model's P1dB at ff_cold from 15.20 to -8.60 dBm (signoff sim on a patched copy), but sign-off counts a fault as caught only by an item that passes without it, and hp_p1db fails without it at tt and the slow corners, so no model row can catch it until hp_p1db is met. Open: the fault that moves a model figure in CI is in the model's code, not in a circuit (pending list, fault_circuit_model).
      - signoff run, the fault's row
    * - U10
      - Each cell's switch-on kicked its gate through the coupling capacitor, 300 mA for 80 ns.

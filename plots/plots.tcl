@@ -153,7 +153,7 @@ proc plot_hp_sweep {} {
         append script [datablock reference $rows]
         lappend curves "\$reference using 1:2 with linespoints pointtype 6 title 'output, transistor reference'" \
             "\$reference using 1:3 with linespoints pointtype 4 title 'gain, transistor reference'"
-        append sources ", the model's transistor reference at tt"
+        append sources ", transistor reference of the model bench at tt"
     } else {
         note "hp_sweep: no transistor reference ramp at tt, so its curve is left out"
     }
@@ -201,9 +201,9 @@ proc plot_hp_sweep {} {
         append sources ", hp_pae at tt"
     }
 
-    append script "set title 'HP output and gain ($sources, extracted core)'\n"
+    append script "set title 'HP output and gain at tt, extracted core'\n"
     append script "set xlabel 'available input power (dBm)'\nset ylabel 'output (dBm), gain (dB)'\n"
-    append script "set key left top\n"
+    append script "set key right bottom font ',8'\n"
     append script "plot [join $curves {, }]\n"
     draw hp_sweep $script
     return $sources

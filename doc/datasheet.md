@@ -75,35 +75,34 @@ The logic testbench runs each of these conditions as its own case (35 cases, log
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit c3ee34d (the CI run), with the drawn PA core simulated from its extraction and the other blocks from their schematics, unless the last column names another run. The corners are tt (1.8 V, 1.2 V, 27 C), ss_hot (1.6 V, 1.08 V, 105 C, worst-case passives), ss_cold (1.6 V, 1.08 V, -40 C, worst-case passives) and ff_cold (2.0 V, 1.32 V, -40 C, best-case passives). Device stress is judged at 2.0 V and 1.32 V at every corner. HP output and efficiency are the values after the gate bias has recovered from the start of the burst. A figure in bold misses its limit, and every such row stands on the pending list (signoff/pending).
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit e975fea (the CI run), with the drawn PA core simulated from its extraction and the other blocks from their schematics, unless the last column names another run. The corners are tt (1.8 V, 1.2 V, 27 C), ss_hot (1.6 V, 1.08 V, 105 C, worst-case passives), ss_cold (1.6 V, 1.08 V, -40 C, worst-case passives) and ff_cold (2.0 V, 1.32 V, -40 C, best-case passives). Device stress is judged at 2.0 V and 1.32 V at every corner. HP output and efficiency are the values after the gate bias has recovered from the start of the burst. A figure in bold misses its limit, and every such row stands on the pending list (signoff/pending).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, view |
 |---|---|---|---|---|---|---|
-| HP output at 0 dBm available, whole macro from EN (main, main_tt) | 14 dBm min | 14.18 dBm | **9.95 dBm** | **13.42 dBm** | 16.68 dBm | chip, extracted core, logic co-simulated |
-| HP output at 0 dBm available | | 14.16 dBm | 10.19 dBm | 13.45 dBm | 16.56 dBm | hp_pae, extracted core |
-| HP PAE at 0 dBm available, every rail (hp_pae) | 25% min | **18.80%** | **10.77%** | **20.03%** | **23.62%** | hp_pae, extracted core |
-| HP supply power at 0 dBm available | | 133 mW | 88 mW | 105 mW | 188 mW | hp_pae, extracted core |
-| HP output at 1 dB compression (hp_p1db) | 14 dBm min | **13.64 dBm** | **10.10 dBm** | **12.06 dBm** | 15.20 dBm | model |
+| HP output at 0 dBm available, whole macro from EN (main, main_tt) | 14 dBm min | 14.18 dBm | **9.99 dBm** | **13.42 dBm** | 16.67 dBm | chip, extracted core, logic co-simulated |
+| HP output at 0 dBm available | | 14.16 dBm | 10.19 dBm | 13.45 dBm | 16.69 dBm | hp_pae, extracted core |
+| HP PAE at 0 dBm available, every rail (hp_pae) | 25% min | **18.80%** | **10.77%** | **20.03%** | **23.80%** | hp_pae, extracted core |
+| HP supply power at 0 dBm available | | 133 mW | 88 mW | 105 mW | 192 mW | hp_pae, extracted core |
+| HP output at 1 dB compression (hp_p1db) | 14 dBm min | **13.63 dBm** | **10.10 dBm** | **12.05 dBm** | 15.20 dBm | model |
 | Model against transistors, HP output at 0 dBm available (model_agreement) | 0.5 dB max | 0.03 dB | | | | model against its transistor reference, extracted core |
 | Largest model error from -12 dBm to 2 dB past P1dB | (project) | 0.09 dB | | | | same |
 | Transistor reference P1dB | (information) | 13.79 dBm | | | | same |
-| LP PAE at 10 dBm output, every rail (lp_pae) | 8% min (12% stretch) | 10.32% | **LP output stops at 6.46 dBm** | **LP output stops at 9.84 dBm** | 11.15% | lp_pae, extracted core |
-| LP input power for 10 dBm output | | 4.21 dBm | | | 0.77 dBm | lp_pae, extracted core |
+| LP PAE at 10 dBm output, every rail (lp_pae) | 8% min (12% stretch) | 10.33% | **LP output stops at 6.46 dBm** | **LP output stops at 9.85 dBm** | 11.11% | lp_pae, extracted core |
+| LP input power for 10 dBm output | | 4.23 dBm | | | 0.75 dBm | lp_pae, extracted core |
 | HP quiescent current after calibration (iq_hp) | 14.72 to 17.28 mA | 15.94 mA | 16.11 mA | 15.90 mA | 16.24 mA | cal, extracted core, logic co-simulated |
 | LP quiescent current after calibration (iq_lp) | 3.68 to 4.32 mA | 4.03 mA | 4.09 mA | 4.10 mA | 3.95 mA | cal, same |
 | HP and LP quiescent current over 20 mismatch samples (iq_hp_mismatch, iq_lp_mismatch) | as above | 15.33 to 16.36 mA, 3.83 to 4.21 mA | | | | cal, same |
 | HP and LP codes | 8 to 56 (plan) | 32, 37 | 40, 45 | 34, 40 | 26, 30 | cal, same |
 | Calibration time from EN (cal_time) | 20 us max | 16.90 us | 16.90 us | 16.90 us | 16.90 us | cal, same |
-| Largest DAC settling residual at a strobe, HP and LP | quarter LSB (plan) | 0.009, 0.029 LSB | 0.017, 0.099 LSB | 0.080, 0.056 LSB | 0.004, 0.005 LSB | cal, same |
-| Current overshoot after switch-on, HP and LP | 25% (plan) | 0.0%, 0.1% | 0.0%, 0.1% | 0.0%, 0.3% | 0.0%, 19.1% | cal, same |
-| Settling within 2% after switch-on, HP and LP | 0.5 us (plan) | **0.98 us**, 0.50 us | **1.26 us**, 0.50 us | **1.37 us**, 0.50 us | **0.75 us**, 0.51 us | cal, same |
+| Largest DAC settling residual at a strobe, HP and LP | quarter LSB (plan) | 0.009, 0.029 LSB | 0.016, 0.098 LSB | 0.079, 0.055 LSB | 0.004, 0.005 LSB | cal, same |
+| Current overshoot after switch-on, HP and LP | 25% (plan) | 0.0%, 0.0% | 0.0%, 0.1% | 0.0%, 0.3% | 0.0%, 18.3% | cal, same |
+| Settling within 2% after switch-on, HP and LP | 0.5 us (plan) | **0.98 us**, 0.50 us | **1.26 us**, 0.50 us | **1.38 us**, 0.50 us | **0.75 us**, 0.51 us | cal, same |
 | LP mode, RF idle, every rail (lp_idle) | 22 mW max | 19.44 mW | | | | cal, same, logic power estimated at 0.1 mW |
 | Least Rollett K, 0.1 to 6 GHz, HP and LP (hp_k, lp_k) | 1 min | 15.5, 58.7 | 28.0, 72.6 | 11.1, 42.6 | 9.2, 52.2 | stability, extracted core |
 | Largest abs Delta, HP and LP (hp_delta, lp_delta) | 1 max | 0.40, 0.39 | 0.41, 0.39 | 0.41, 0.40 | 0.40, 0.41 | stability, extracted core |
-| Largest sg13_lv stress at +6 dBm (stress_lv) | 1.5 V max | **1.90 V** | **1.67 V** | **1.93 V** | **2.07 V** | stress, extracted core, 2.0 V and 1.32 V |
+| Largest sg13_lv stress at +6 dBm (stress_lv) | 1.5 V max | **1.91 V** | **1.67 V** | **1.93 V** | **2.07 V** | stress, extracted core, 2.0 V and 1.32 V |
 | Largest sg13_hv stress at +6 dBm (stress_hv) | 3.0 V max | 2.23 V | 2.14 V | 2.36 V | 2.22 V | stress, same |
-| HP saturated output up to +6 dBm available (hp_psat) | 20 dBm min (stretch) | **15.70 dBm** | | | | sweep, extracted core |
-| HP P1dB read off the sweep | (information) | 13.76 dBm | | | | sweep, extracted core |
+| HP saturated output up to +6 dBm available (hp_psat) | 20 dBm min (stretch) | **15.92 dBm** | | | | sweep, extracted core, 2 dB steps from 0 dBm read 120 ns after each step |
 
 The HP limiting nodes at 0 dBm available are printed by hp_pae (tt, ss_hot, ss_cold, ff_cold): drain trough 0.45, 0.73, 0.35 and 0.35 V, the cascode's drop there 0.36, 0.66, 0.31 and 0.24 V, the inner node's peak 1.41, 0.92, 1.14 and 1.90 V, the HP slice's DC output 0.38, 0.31, 0.33 and 0.45 V with its trough at 0.11, 0.10, 0.08 and 0.13 V, and 49, 37, 37 and 64 mW on the 1.2 V rail.
 
@@ -113,7 +112,7 @@ The plots are drawn by `make datasheet-plots RUN=<folder of a whole sign-off run
 
 ![HP output and gain against available input power](hp_sweep.png)
 
-HP output and gain against available input power at tt: the sweep bench (16 steps, each held 150 ns), the envelope model fitted at the same corner, and hp_pae's settled PAE at 0 dBm available (CI run). The gain expands by about 0.4 dB before it compresses. The sweep's steps are read before the gate bias has recovered, so its points lie above the settled output, by 0.26 dB at 0 dBm available (14.42 against 14.16 dBm from hp_pae).
+HP output and gain against available input power at tt: the model bench's transistor reference from -12 to +3 dBm available (each step held 100 ns and read as the final value of the bias's recovery), the envelope model fitted at the same corner, the sweep bench's four points from 0 to +6 dBm (each held 120 ns and read as it is), and hp_pae's settled PAE at 0 dBm available (CI run). The settled gain of the transistor reference is flat within 0.05 dB from -12 to -5 dBm available (15.63 dBm of gain) and then compresses, 1 dB at 13.79 dBm of output. The sweep's steps are read before the gate bias has recovered, so its points lie above the settled output, by 0.8 dB at 0 dBm available (14.94 against 14.16 dBm from hp_pae), where the sweep starts from the operating point.
 
 ![LP PAE against output power](lp_pae.png)
 
@@ -166,7 +165,7 @@ The model bench (model/run.tcl) trims each mode at the corner, simulates the HP 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| HP P1dB | 13.64 dBm | 10.10 dBm | 12.06 dBm | 15.20 dBm |
+| HP P1dB | 13.63 dBm | 10.10 dBm | 12.05 dBm | 15.20 dBm |
 | LP input for 10 dBm output | 3.42 dBm | LP stops at 6.57 dBm | 8.94 dBm | 0.48 dBm |
 | HP and LP Iq from the model's trims | 15.94, 4.03 mA | | | |
 
