@@ -120,6 +120,39 @@ proc draw {name script} {
     file rename -force $partial $path
 }
 
+# rows of a whitespace table of numbers, each with count columns; blank and '#' lines are skipped
+proc read_table {path count} {
+    set rows {}
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        set numbers [expr {[llength $text] == $count}]
+        foreach value $text {
+            if {![string is double -strict $value]} {
+                set numbers 0
+            }
+        }
+        if {!$numbers} {
+            close $handle
+            error "unreadable line '$line' in $path"
+        }
+        lappend rows $text
+    }
+    close $handle
+    return $rows
+}
+
+# a datablock of (input, output, gain) rows and its two curves
+proc add_output_and_gain {script_name curves_name name rows output_style gain_style label} {
+    upvar $script_name script $curves_name curves
+    append script [datablock $name $rows]
+    lappend curves "\$$name using 1:2 with $output_style title 'output, $label'" \
+        "\$$name using 1:3 with $gain_style title 'gain, $label'"
+}
+
 proc plot_hp_sweep {} {
     set rows {}
     foreach point [points sweep tt ramp_point 3] {
@@ -135,24 +168,15 @@ proc plot_hp_sweep {} {
     set reference [file join [run_folder model tt] reference_ramp.txt]
     if {[file exists $reference]} {
         set rows {}
-        set handle [open $reference]
-        while {[gets $handle line] >= 0} {
-            if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
-                continue
+        foreach row [read_table $reference 4] {
+            lassign $row pin gate power
+            if {$power <= 0} {
+                error "no output power at $pin dBm in $reference"
             }
-            if {[llength $line] != 4 || ![string is double -strict [lindex $line 0]]
-                    || ![string is double -strict [lindex $line 2]] || [lindex $line 2] <= 0} {
-                close $handle
-                error "unreadable line '$line' in $reference"
-            }
-            lassign $line pin gate power
             set pout [expr {10.0 * log10($power / 1e-3)}]
             lappend rows [list $pin $pout [expr {$pout - $pin}]]
         }
-        close $handle
-        append script [datablock reference $rows]
-        lappend curves "\$reference using 1:2 with linespoints pointtype 6 title 'output, transistor reference'" \
-            "\$reference using 1:3 with linespoints pointtype 4 title 'gain, transistor reference'"
+        add_output_and_gain script curves reference $rows "linespoints pointtype 6" "linespoints pointtype 4" "transistor reference"
         append sources ", transistor reference of the model bench at tt"
     } else {
         note "hp_sweep: no transistor reference ramp at tt, so its curve is left out"
@@ -168,23 +192,11 @@ proc plot_hp_sweep {} {
     }
     if {$ramp ne ""} {
         set model {}
-        set handle [open $ramp]
-        while {[gets $handle line] >= 0} {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
-                    || ![string is double -strict [lindex $line 1]]} {
-                close $handle
-                error "unreadable line '$line' in $ramp"
-            }
-            lassign $line pin pout
+        foreach row [read_table $ramp 2] {
+            lassign $row pin pout
             lappend model [list $pin $pout [expr {$pout - $pin}]]
         }
-        close $handle
-        append script [datablock model $model]
-        lappend curves "\$model using 1:2 with lines dashtype 2 title 'output, model'" \
-            "\$model using 1:3 with lines dashtype 2 title 'gain, model'"
+        add_output_and_gain script curves model $model "lines dashtype 2" "lines dashtype 2" model
         append sources ", model at tt"
     } else {
         note "hp_sweep: no model ramp at tt, so the model curve is left out"
