@@ -333,7 +333,11 @@ The logic's co-simulation set the chip burst's step, not failed Newton steps. Wi
      - 
      - 7.0 min for the whole run
      - 13.91 dBm
+   * - 7 / 20, 10 ps limit in the burst
+     - 40 s
+     - 487 s
+     - 14.12 dBm (ss_hot: 10.02 against 9.99 dBm at 7 / 1, 413 s)
 
-The three burst windows (200 to 350 ns into the burst) lie 0.4 dB above the value that the extrapolation takes, and their ratio (0.81 at trtol 1, 0.86 at 7) sets that correction, so the settled figure moves by 0.3 to 0.4 dB with the step control. hp_pae, which has no A devices, gives 14.16 dBm at its 20 ps limit and trtol 20, 14.25 dBm at 10 ps and 14.30 dBm at trtol 1 (tt, extracted core, 2, 6 and 9.8 minutes): the benches at 20 ps read about 0.15 dB low. The chip bench keeps trtol 1 in its burst and runs its calibration at 7; it takes about 12 minutes at tt, against the 8 aimed at.
+The three burst windows (200 to 350 ns into the burst) lie 0.4 dB above the value that the extrapolation takes, and their ratio (0.81 at trtol 1, 0.86 at 7) sets that correction, so the settled figure moves by 0.3 to 0.4 dB with the step control. hp_pae, which has no A devices, gives 14.16 dBm at its 20 ps limit and trtol 20, 14.25 dBm at 10 ps and 14.30 dBm at trtol 1 (tt, extracted core, 2, 6 and 9.8 minutes): the benches at 20 ps read about 0.15 dB low. The chip bench keeps trtol 1 in its burst and runs its calibration at 7; it takes about 12 minutes at tt, against the 8 aimed at. The 10 ps limit at trtol 20, tried after the CI run of e975fea, reads within 0.06 dB of trtol 1 at tt and ss_hot and saves about 3.5 minutes a corner; it was not taken, because the bench would still take about 10 minutes at tt with sign-off's extraction, and a change of the deck after the CI run needs a CI run of its own.
 
 Calibration phase under gear: an attempt to run the chip's calibration under gear and its burst under trap, by setting the method between the stop and the resume, ran its calibration in 103 s and had not finished its burst after 17 minutes (tt), so the method set at the resume did not take or gear was kept; it was stopped and dropped.
