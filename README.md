@@ -49,7 +49,7 @@ Run the tests: the unit tests of the project's own measurement code, then sign-o
 
     make test
 
-`make blocks` runs the design testbenches of the leaf cells outside sign-off. `make crossings` runs hp_pae, cal and lp_pae at the six crossing corners of `crossings/crossings.toml`, outside CI, and writes `build/crossings/table.md` (the results are in doc/crossings.rst). `make plots` draws the layout PNG, and `make datasheet-plots RUN=build/signoff/jactap` draws the datasheet's curves from a whole sign-off run, taking the datasheet benches from their `signoff sim` folders.
+`make blocks` runs the design testbenches of the leaf cells outside sign-off. `make crossings` runs hp_pae, cal and lp_pae at the six crossing corners of `crossings/crossings.toml`, outside CI (the chip bench was run there by `signoff sim crossings/crossings.toml chip --corner NAME`, one crossing a worktree), and writes `build/crossings/table.md` (the results are in doc/crossings.rst). `make plots` draws the layout PNG, and `make datasheet-plots RUN=build/signoff/jactap` draws the datasheet's curves from a whole sign-off run, taking the datasheet benches from their `signoff sim` folders.
 
 ## Tools
 
