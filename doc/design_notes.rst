@@ -341,3 +341,10 @@ The logic's co-simulation set the chip burst's step, not failed Newton steps. Wi
 The three burst windows (200 to 350 ns into the burst) lie 0.4 dB above the value that the extrapolation takes, and their ratio (0.81 at trtol 1, 0.86 at 7) sets that correction, so the settled figure moves by 0.3 to 0.4 dB with the step control. hp_pae, which has no A devices, gives 14.16 dBm at its 20 ps limit and trtol 20, 14.25 dBm at 10 ps and 14.30 dBm at trtol 1 (tt, extracted core, 2, 6 and 9.8 minutes): the benches at 20 ps read about 0.15 dB low. The chip bench keeps trtol 1 in its burst and runs its calibration at 7; it takes about 12 minutes at tt, against the 8 aimed at. The 10 ps limit at trtol 20, tried after the CI run of e975fea, reads within 0.06 dB of trtol 1 at tt and ss_hot and saves about 3.5 minutes a corner; it was not taken, because the bench would still take about 10 minutes at tt with sign-off's extraction, and a change of the deck after the CI run needs a CI run of its own.
 
 Calibration phase under gear: an attempt to run the chip's calibration under gear and its burst under trap, by setting the method between the stop and the resume, ran its calibration in 103 s and had not finished its burst after 17 minutes (tt), so the method set at the resume did not take or gear was kept; it was stopped and dropped.
+
+LP efficiency at the ss_bcs crossing
+------------------------------------
+
+The crossings rerun on e975fea (make crossings, extracted core) gave lp_pae 7.08% at ss_bcs (slow devices, 1.8 V, 1.2 V, 27 C, best-case passives) against 8%: the LP chain needed +6.75 dBm available for 9.97 dBm out (4.23 dBm at tt), so 4.7 of the 9.9 mW of output is input power, with 73.5 mW from the rails; LP code 44. On the design before the calibration repairs and the winding's retune the same crossing gave 10.14% at 4.28 dBm available. The LP slice's load is an rppd resistor at its low corner there, which probably lowers the slice's gain together with the slow devices' transconductance, but the slice's output swing and the LP gate swing were not read from this run's waveforms, so the cause is not shown. Not mended; on the pending list as crossing_lp_pae.
+
+The model bench's first parallel version opened each ngspice as a read pipeline with its output redirected to the log, which Tcl refuses ("can't read output from command: standard output was redirected"); the decks are now opened as write pipelines, whose close waits for ngspice and reports its exit status (signoff sim of the model at tt).
