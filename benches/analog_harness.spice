@@ -3,7 +3,10 @@
 
 .param mode=1 chp=0 clp=0 hhalf=0 lhalf=0
 
+* vpa is the board's supply, and the macro's pin sits behind the package line
 VPA vpa 0 {vdd}
+.include lib/package.spice
+xpackage vpa vpa_pin package_line
 V12 v12 0 {v12}
 
 * the reference is drawn from the 1.2 V rail, so its power is counted there
@@ -40,7 +43,7 @@ BL1 cl1 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 1)
 BL0 cl0 0 V={v12*(1-mode)}*code_bit(v(lcode)+{clp}, 0)
 VLH clh 0 {v12*(1-mode)*lhalf}
 
-xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref
+xdut rfin_p rfin_n rfout_p rfout_n vpa_pin v12 0 iref
 + hp_on hp_off lp_on lp_off hold_hp hold_lp sense_on strobe
 + ch5 ch4 ch3 ch2 ch1 ch0 chh cl5 cl4 cl3 cl2 cl1 cl0 clh cmp bypass_hp bypass_lp jactap_analog
 

@@ -5,7 +5,10 @@ cal: calibration from enable with the rf input idle, then the quiescent current 
 .model cal_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_ctrl_cosim.vvp"]
 .param iref=50u
 
+* vpa is the board's supply, and the macro's pin sits behind the package line
 VPA vpa 0 {vdd}
+.include $ROOT/benches/lib/package.spice
+xpackage vpa vpa_pin package_line
 V12 v12 0 {v12}
 IREF v12 iref {iref}
 
@@ -21,7 +24,7 @@ RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
 
-xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
+xdut rfin_p rfin_n rfout_p rfout_n vpa_pin v12 0 iref clk en mode ready err jactap
 xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtransformer.n4 xdut.xanalog.xtransformer.wtap_hp_p iq iq_probe
 
 .control

@@ -4,7 +4,10 @@ cal_vpa: calibration from enable while the pa supply ramps up, then the quiescen
 .include $ROOT/benches/lib/iq_probe.spice
 
 * VPA rises from 0 over 5 us, starting 2 us after EN, so the HP search begins on a starved replica
+* vpa is the board's supply, and the macro's pin sits behind the package line
 VPA vpa 0 PWL(0 0 2.2u 0 7.2u {vdd})
+.include $ROOT/benches/lib/package.spice
+xpackage vpa vpa_pin package_line
 V12 v12 0 {v12}
 IREF v12 iref 50u
 
@@ -19,7 +22,7 @@ RCLK clk_s clk 100
 REN en_s en 100
 RMODE mode_s mode 100
 
-xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
+xdut rfin_p rfin_n rfout_p rfout_n vpa_pin v12 0 iref clk en mode ready err jactap
 xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtransformer.n4 xdut.xanalog.xtransformer.wtap_hp_p iq iq_probe
 
 .control

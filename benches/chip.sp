@@ -8,7 +8,10 @@ chip: jactap from enable, both calibrations by the logic, then a high-power burs
 * damping (xmu 0.4) cuts the rejected steps of the burst by a tenth
 .option method=trap reltol=1e-3 trtol=20 xmu=0.4
 
+* vpa is the board's supply, and the macro's pin sits behind the package line
 VPA vpa 0 {vdd}
+.include $ROOT/benches/lib/package.spice
+xpackage vpa vpa_pin package_line
 V12 v12 0 {v12}
 IREF v12 iref 50u
 
@@ -27,7 +30,7 @@ VEMF emf 0 PWL(0 0 19.6u 0 19.605u 0.3162 20u 0.3162)
 xsource emf rfin_p rfin_n rf_source
 RL rfout_p rfout_n 50
 
-xdut rfin_p rfin_n rfout_p rfout_n vpa v12 0 iref clk en mode ready err jactap
+xdut rfin_p rfin_n rfout_p rfout_n vpa_pin v12 0 iref clk en mode ready err jactap
 
 .control
 set num_threads=1

@@ -69,6 +69,31 @@ meas tran inner_peak_v max v(xdut.xhp_p) from=300n to=400n
 meas tran slice_dc_v avg v(xdut.hpin_p) from=300n to=400n
 meas tran slice_trough_v min v(xdut.hpin_p) from=300n to=400n
 let rail12_mw = -iv12*v(v12)[0]*1e3
+
+* the cell's current peak, as the tap line carries it toward the drain
+let cell_current = -l.xdut.xtransformer.lw1#branch
+meas tran peak_drain_a max cell_current from=300n to=400n
+let level = peak_drain_a - 1u
+meas tran t_peak when cell_current=$&level rise=last
+meas tran drain_at_peak_v find v(xdut.tap_hp_p) at=t_peak
+meas tran inner_at_peak_v find v(xdut.xhp_p) at=t_peak
+let peak_cascode_drop_v = drain_at_peak_v - inner_at_peak_v
+let peak_drain_ma = peak_drain_a*1e3
+
+* drain fundamental a side and the pair's even-mode second harmonic, over 180 whole cycles
+let carrier = 1.8e9
+let drain_side = v(xdut.tap_hp_p)
+let drain_even = (v(xdut.tap_hp_p) + v(xdut.tap_hp_n))/2
+let side_cos = drain_side*cos(2*pi*carrier*time)
+let side_sin = drain_side*sin(2*pi*carrier*time)
+let even_cos = drain_even*cos(4*pi*carrier*time)
+let even_sin = drain_even*sin(4*pi*carrier*time)
+meas tran h1c avg side_cos from=300n to=400n
+meas tran h1s avg side_sin from=300n to=400n
+meas tran h2c avg even_cos from=300n to=400n
+meas tran h2s avg even_sin from=300n to=400n
+let drain_h1_v = 2*sqrt(h1c^2 + h1s^2)
+let drain_even_h2_v = 2*sqrt(h2c^2 + h2s^2)
 echo "pout_early_dbm = $&pout_early_dbm"
 echo "drain_trough_v = $&drain_trough_v"
 echo "cascode_drop_v = $&cascode_drop_v"
@@ -76,5 +101,10 @@ echo "inner_peak_v = $&inner_peak_v"
 echo "slice_dc_v = $&slice_dc_v"
 echo "slice_trough_v = $&slice_trough_v"
 echo "rail12_mw = $&rail12_mw"
+echo "peak_drain_ma = $&peak_drain_ma"
+echo "peak_cascode_drop_v = $&peak_cascode_drop_v"
+echo "peak_cs_vds_v = $&inner_at_peak_v"
+echo "drain_h1_v = $&drain_h1_v"
+echo "drain_even_h2_v = $&drain_even_h2_v"
 .endc
 .end

@@ -74,6 +74,7 @@ set analog [file join $root spice jactap_analog.spice]
 set harness [file join $root benches analog_harness.spice]
 set probe [file join $root benches lib iq_probe.spice]
 set source [file join $root benches lib rf_source.spice]
+set package [file join $root benches lib package.spice]
 
 if {[catch {
     set library [dict create]
@@ -83,6 +84,7 @@ if {[catch {
     stress::read_netlist library $analog
     stress::read_netlist library $probe
     stress::read_netlist library $source
+    stress::read_netlist library $package
     set top [stress::read_netlist library $harness]
     set devices [stress::flatten $library $top]
 } message]} {

@@ -148,7 +148,7 @@ proc slice_start {mode pins vb_hp vb_lp} {
     set lines [list ".param mode=$mode vb_hp=$vb_hp vb_lp=$vb_lp frf=$frequency" ".csparam mode=$mode"]
     set lines [concat $lines [envelope_lines [amplitudes $pins]]]
     write_deck $name "model block: [string toupper $name] slice into the [string toupper $name] cell" \
-        $lines slice.sp [list [file join benches lib rf_source.spice]]
+        $lines slice.sp [list [file join benches lib rf_source.spice] [file join benches lib package.spice]]
     return [start $name]
 }
 

@@ -23,6 +23,9 @@ xfeed VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vc
 * replica current against IREF
 xsense VPA V12 VSS repd IREF SENSE_ON STROBE CMP sense
 
+* centre-tap termination and damped decoupling on VPA, which is the winding's centre tap
+xvpanet VPA VSS vpa_network
+
 * output network, kept outside the drawn core
 xtransformer RFOUT_P RFOUT_N tap_hp_p tap_hp_n tap_lp_p tap_lp_n VPA VSS autotransformer
 

@@ -2,7 +2,10 @@
 * the cell's gate bias is held at the trimmed DAC output, so the DACs and sense block are left out
 * mode = 1 runs the HP slice and cell, 0 the LP ones
 
-VPA vpa 0 {vdd}
+* the package line and the macro's own vpa network, as in the benches of the macro
+VPA vpa_board 0 {vdd}
+xpackage vpa_board vpa package_line
+xvpanet vpa 0 vpa_network
 V12 v12 0 {v12}
 IREF v12 iref 50u
 VHPON hp_on 0 {v12*mode}
