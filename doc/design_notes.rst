@@ -348,3 +348,42 @@ LP efficiency at the ss_bcs crossing
 The crossings rerun on e975fea (make crossings, extracted core) gave lp_pae 7.08% at ss_bcs (slow devices, 1.8 V, 1.2 V, 27 C, best-case passives) against 8%: the LP chain needed +6.75 dBm available for 9.97 dBm out (4.23 dBm at tt), so 4.7 of the 9.9 mW of output is input power, with 73.5 mW from the rails; LP code 44. On the design before the calibration repairs and the winding's retune the same crossing gave 10.14% at 4.28 dBm available. The LP slice's load is an rppd resistor at its low corner there, which probably lowers the slice's gain together with the slow devices' transconductance, but the slice's output swing and the LP gate swing were not read from this run's waveforms, so the cause is not shown. Not mended; on the pending list as crossing_lp_pae.
 
 The model bench's first parallel version opened each ngspice as a read pipeline with its output redirected to the log, which Tcl refuses ("can't read output from command: standard output was redirected"); the decks are now opened as write pipelines, whose close waits for ngspice and reports its exit status (signoff sim of the model at tt).
+
+Centre tap and package line
+---------------------------
+
+Every macro bench fed VPA from an ideal source through the winding's 0.1 nH strap, so the bench itself held the centre tap. The benches now take VPA through one package line (benches/lib/package.spice: a 1 nH bond wire with 0.1 ohm and a 0.3 pF pad). The line alone cost 0.37 dB and 2.2 points at tt: hp_pae gave 13.79 dBm and 16.60% against 14.16 dBm and 18.80% (extracted core, signoff sim on a copy with the network's values as deck parameters, like every trial figure of this section).
+
+Both drains' even harmonics meet at the centre tap. An AC run that drives 1 A into each HP drain in phase (benches/ctap.sp, tt, extracted core) puts 39.5 ohm at 3.6 GHz on each drain with the ideal feed and 41 ohm with the package line, because the halves' common-mode leakage, the tap lines and the strap add up to about 0.7 nH and the drain capacitance resonates with them near 4.7 GHz. A capacitor from VPA to VSS at the macro's pin is the only place where a trap can sit, since the pin is the centre tap at dc. 6 pF brought the drains' 2f impedance to 2.9 ohm and hp_pae at tt to 14.75 dBm and 20.64%, but with the bond wire it formed a tank at 1.58 GHz, 12 % below the carrier, where each drain saw 446 ohm in common mode.
+
+The decoupling is therefore damped and designed with the trap as one network (xschem/vpa_network.sch). A branch of R in series with 60 pF across the trap takes the tank's energy, but its resistor also carries part of the 2f current, so the 2f impedance and the tank's peak trade against each other (AC, tt, 60 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trap, damping resistor
+     - drain at 3.6 GHz
+     - largest at the drain, 0.1 to 3 GHz
+     - hp_pae at tt
+   * - none (package line only)
+     - 41.3 ohm
+     - 316 ohm at 2.30 GHz
+     - 13.79 dBm, 16.60%
+   * - 6 pF, undamped
+     - 2.9 ohm
+     - 446 ohm at 1.58 GHz
+     - 14.75 dBm, 20.64%
+   * - 6 pF, 10 ohm
+     - 15.5 ohm
+     - 43 ohm
+     - 14.38 dBm, 19.26%
+   * - 6 pF, 20 ohm
+     - about 13 ohm
+     - about 40 ohm
+     - 14.47 dBm, 19.49%
+   * - 6 pF, 40 ohm
+     - 6.6 ohm
+     - 84 ohm at 1.56 GHz
+     - 14.59 dBm, 19.96%
+
+The 40 ohm rsil resistor and three 20 pF MIM capacitors were kept, with a 30 pH wire load on the trap's return. The drawn network gives each HP drain 7.0 ohm at 3.6 GHz and 82 ohm at most (at 1.55 GHz), and the tap itself 5.7 and 37 ohm (ctap, tt, extracted core). hp_pae at tt on the committed network reads 14.60 dBm and 20.01% (139.1 mW), with 0.88 V of drain fundamental a side and 0.12 V of even-mode second harmonic, against 0.80 and 0.61 V at the review. The common-mode step of the stability bench now decays to 0.008 of its first swing in HP mode and 0.010 in LP mode (0.059 and 0.068 before), and K and Delta stay within their rows (stability, tt, extracted core). At ss_hot the network gave 10.33 dBm against 10.09 dBm for the package line alone.
