@@ -33,6 +33,7 @@ let below = -15
 let top = 12
 let above = 12.01
 let saturating = 0
+let top_pout_dbm = -100
 
 * trim search: the centre tap carries both cells' drain current
 let code = 0
@@ -52,59 +53,76 @@ alterparam clp = $&code
 alterparam lhalf = 1
 echo "code_lp = $&code"
 
-* secant search on the input power inside a bracket, bounded by count and by the input range;
-* a pass at the top of the range that stays below 10.0 dBm ends the search, since no input reaches it
-while pass lt 8
-  let vsrc = sqrt(0.1*10^(pin/10))
-  alterparam arf = $&vsrc
-  reset
-  tran 20p 400n 250n 20p
-  let pload = (v(rfout_p)-v(rfout_n))^2/50
-  meas tran pout avg pload from=300n to=400n
-  meas tran ivpa avg i(VPA) from=300n to=400n
-  meas tran iv12 avg i(V12) from=300n to=400n
-  let pout_dbm = 10*log10(pout/1m)
-  if abs(pout_dbm - 10) lt 0.05
-    break
+* the output with the whole input range available, printed at every corner; when it stays below
+* 10.0 dBm no input reaches it, so the search is skipped
+let vsrc = sqrt(0.1*10^(top/10))
+alterparam arf = $&vsrc
+reset
+tran 20p 400n 250n 20p
+let pload = (v(rfout_p)-v(rfout_n))^2/50
+meas tran pout avg pload from=300n to=400n
+meas tran ivpa avg i(VPA) from=300n to=400n
+meas tran iv12 avg i(V12) from=300n to=400n
+let top_pout_dbm = 10*log10(pout/1m)
+echo "lp_pout_top_dbm = $&top_pout_dbm"
+if top_pout_dbm lt 9.95
+  let pout_dbm = top_pout_dbm
+  let pin = top
+else
+  * secant search on the input power inside a bracket, bounded by count and by the input range;
+  * a pass at the top of the range that stays below 10.0 dBm ends the search, since no input reaches it
+  while pass lt 8
+    let vsrc = sqrt(0.1*10^(pin/10))
+    alterparam arf = $&vsrc
+    reset
+    tran 20p 400n 250n 20p
+    let pload = (v(rfout_p)-v(rfout_n))^2/50
+    meas tran pout avg pload from=300n to=400n
+    meas tran ivpa avg i(VPA) from=300n to=400n
+    meas tran iv12 avg i(V12) from=300n to=400n
+    let pout_dbm = 10*log10(pout/1m)
+    if abs(pout_dbm - 10) lt 0.05
+      break
+    end
+    if pout_dbm lt 10 and pin ge top
+      break
+    end
+    if pout_dbm lt 10
+      let below = pin
+    else
+      let above = pin
+    end
+    if pass gt 0
+      let slope = (pout_dbm - last_pout)/(pin - last_pin)
+    end
+    * below the target with under 0.3 dB of output a dB of input, the cell is saturating: the next pass
+    * goes to the top of the range, where a short output ends the search (at ss_cold the secant crept
+    * up on the saturated output for eight passes)
+    let saturating = 0
+    if slope lt 0.3 and pout_dbm lt 10 and pass gt 0
+      let saturating = 1
+    end
+    if slope lt 0.3
+      let slope = 0.3
+    end
+    let last_pin = pin
+    let last_pout = pout_dbm
+    let step = (10 - pout_dbm)/slope
+    if step gt 6
+      let step = 6
+    end
+    if step lt -6
+      let step = -6
+    end
+    let pin = pin + step
+    if pin gt top or saturating gt 0
+      let pin = top
+    end
+    if pin le below or pin gt above
+      let pin = (below + above)/2
+    end
+    let pass = pass + 1
   end
-  if pout_dbm lt 10 and pin ge top
-    break
-  end
-  if pout_dbm lt 10
-    let below = pin
-  else
-    let above = pin
-  end
-  if pass gt 0
-    let slope = (pout_dbm - last_pout)/(pin - last_pin)
-  end
-  * below the target with under 0.3 dB of output a dB of input, the cell is saturating: the next pass
-  * goes to the top of the range, where a short output ends the search (at ss_cold the secant crept
-  * up on the saturated output for eight passes)
-  let saturating = 0
-  if slope lt 0.3 and pout_dbm lt 10 and pass gt 0
-    let saturating = 1
-  end
-  if slope lt 0.3
-    let slope = 0.3
-  end
-  let last_pin = pin
-  let last_pout = pout_dbm
-  let step = (10 - pout_dbm)/slope
-  if step gt 6
-    let step = 6
-  end
-  if step lt -6
-    let step = -6
-  end
-  let pin = pin + step
-  if pin gt top or saturating gt 0
-    let pin = top
-  end
-  if pin le below or pin gt above
-    let pin = (below + above)/2
-  end
-  let pass = pass + 1
 end
 let pdc = -ivpa*v(vpa)[0] - iv12*v(v12)[0]
 let pae_pct = 100*(pout - 1m*10^(pin/10))/pdc

@@ -66,7 +66,7 @@ if {[info exists env(SIGNOFF_NETLIST)]} {
     set leaves [list $env(SIGNOFF_NETLIST)]
 } else {
     set leaves {}
-    foreach cell {pa_core pa_feed autotransformer driver bias_dac sense} {
+    foreach cell {pa_core pa_feed autotransformer driver bias_dac sense vpa_network} {
         lappend leaves [file join $root build xschem $cell.spice]
     }
 }

@@ -62,5 +62,21 @@ while step lt 4
   echo "ramp_point $&pin $&early_dbm $&late_dbm"
   let step = step + 1
 end
+
+* p half at the cell's current peak in the last cycles of the 0 and +6 dBm steps, taken from the tap
+* line, whose current peaks within about 11 ps of the cascode's channel current (ss_hot, schematic core)
+let cell_current = -l.xdut.xtransformer.lw1#branch
+meas tran t_peak_0dbm max_at cell_current from=190n to=200n
+meas tran drain_0dbm find v(xdut.tap_hp_p) at=t_peak_0dbm
+meas tran inner_0dbm find v(xdut.xhp_p) at=t_peak_0dbm
+meas tran t_peak_6dbm max_at cell_current from=550n to=560n
+meas tran drain_6dbm find v(xdut.tap_hp_p) at=t_peak_6dbm
+meas tran inner_6dbm find v(xdut.xhp_p) at=t_peak_6dbm
+let drop_0dbm = drain_0dbm - inner_0dbm
+let drop_6dbm = drain_6dbm - inner_6dbm
+echo "peak_cascode_drop_0dbm_v = $&drop_0dbm"
+echo "peak_cs_vds_0dbm_v = $&inner_0dbm"
+echo "peak_cascode_drop_6dbm_v = $&drop_6dbm"
+echo "peak_cs_vds_6dbm_v = $&inner_6dbm"
 .endc
 .end
