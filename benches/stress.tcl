@@ -1,13 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib stress.tcl]
 
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
 proc fail {message} {
     if {![string match "stress:*" $message]} {
         set message "stress: $message"
@@ -16,80 +9,20 @@ proc fail {message} {
     exit 1
 }
 
-set corner [setting SIGNOFF_CORNER tt]
-set rundir [file normalize [setting SIGNOFF_DIR /tmp/stress/run]]
+set corner [stress::setting SIGNOFF_CORNER tt]
+set rundir [file normalize [stress::setting SIGNOFF_DIR /tmp/stress/run]]
 file mkdir $rundir
 
-# models and supplies
-# Runs outside signoff get a typical header at the stress supplies, and the kit's
-# .spiceinit beside the deck, because nothing else loads the PSP models there.
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header $env(SIGNOFF_HEADER)
-} else {
-    set header [file join $rundir header.spice]
-    set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-    set channel [open $header w]
-    puts $channel "* tt at the stress supplies"
-    puts $channel ".lib $models/cornerMOSlv.lib mos_tt"
-    puts $channel ".lib $models/cornerMOShv.lib mos_tt"
-    puts $channel ".lib $models/cornerRES.lib res_typ"
-    puts $channel ".lib $models/cornerCAP.lib cap_typ"
-    puts $channel ".option method=gear reltol=1e-4"
-    puts $channel ".temp 27"
-    puts $channel ".param vdd=2.0"
-    puts $channel ".param v12=1.32"
-    close $channel
-}
-if {![info exists env(PDK)] || $env(PDK) ne "ihp-sg13g2"} {
-    set env(PDK) ihp-sg13g2
-}
-if {![info exists env(SPICE_USERINIT_DIR)] && ![file exists [file join $rundir .spiceinit]]} {
-    file copy $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $rundir
-}
-
-# supplies as the header sets them
-set supplies [dict create]
-foreach item [stress::logical_lines $header] {
-    if {[regexp -nocase {^\.param\s+(vdd|v12)\s*=\s*([-0-9.eE+]+)\s*$} [lindex $item 1] -> name value]} {
-        dict set supplies [string tolower $name] $value
-    }
-}
-foreach name {vdd v12} {
-    if {![dict exists $supplies $name]} {
-        fail "header $header sets no $name"
-    }
-}
-puts "corner $corner: VPA [dict get $supplies vdd] V, V12 [dict get $supplies v12] V from $header"
-
-# hierarchy
-if {[info exists env(SIGNOFF_NETLIST)]} {
-    set leaves [list $env(SIGNOFF_NETLIST)]
-} else {
-    set leaves {}
-    foreach cell {pa_core pa_feed autotransformer driver bias_dac sense vpa_network} {
-        lappend leaves [file join $root build xschem $cell.spice]
-    }
-}
-set analog [file join $root spice jactap_analog.spice]
-set harness [file join $root benches analog_harness.spice]
-set probe [file join $root benches lib iq_probe.spice]
-set source [file join $root benches lib rf_source.spice]
-set package [file join $root benches lib package.spice]
-
+# models, supplies and hierarchy
 if {[catch {
-    set library [dict create]
-    foreach path $leaves {
-        stress::read_netlist library $path
-    }
-    stress::read_netlist library $analog
-    stress::read_netlist library $probe
-    stress::read_netlist library $source
-    stress::read_netlist library $package
-    set top [stress::read_netlist library $harness]
-    set devices [stress::flatten $library $top]
+    set header [stress::header $rundir 2.0 1.32]
+    set supplies [stress::supplies $header]
+    set leaves [stress::leaves $root]
+    set devices [stress::macro_devices $root $leaves]
 } message]} {
     fail $message
 }
+puts "corner $corner: VPA [dict get $supplies vdd] V, V12 [dict get $supplies v12] V from $header"
 
 set lv_count [stress::count $devices lv]
 set hv_count [stress::count $devices hv]
@@ -123,62 +56,17 @@ set states {
 set deck [file join $rundir stress.sp]
 set channel [open $deck w]
 puts $channel "stress: every MOS device at full drive, RF idle and with EN low"
-puts $channel ".include $header"
-
-# At reltol 1e-4 the steps fall to 5 ps and one RF state takes 15 minutes.
-# Looser tolerances hold the step at its 20 ps limit, and trap replaces gear
-# because gear damps the output network's swing by 3% at that step. Against
-# 10 ps steps the HP peaks at tt read 4 mV low (lv) and 25 mV low (hv).
-puts $channel ".option reltol=1e-3 trtol=20 method=trap"
-foreach path $leaves {
-    puts $channel ".include $path"
-}
-puts $channel ".include $analog"
-puts $channel ".include $probe"
-puts $channel ".include $source"
-puts $channel ".include $harness"
+puts $channel [stress::includes $root $header $leaves]
 puts $channel {
 .param arf=0 frf=1.8e9
 VEMF emf 0 {arf}
 xsource emf rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
 }
-foreach {a b c d e f} $vectors {
-    puts $channel ".save [string trim [join [list $a $b $c $d $e $f] { }]]"
-}
-puts $channel ".control
-set num_threads=1
-set noaskquit
-set wr_singlescale
-set wr_vecnames
-set numdgt=7"
+puts $channel [stress::saves $vectors]
 
-foreach {mode param half target} {1 chp hhalf 16m 0 clp lhalf 4m} {
-    set name [expr {$mode ? "hp" : "lp"}]
-    puts $channel "
-* $name trim search on the current of both halves
-alterparam mode = $mode
-alterparam chp = 0
-alterparam clp = 0
-alterparam hhalf = 0
-alterparam lhalf = 0
-alterparam arf = 0
-let code = 0
-let bit = 32
-while bit >= 1
-  let trial = code + bit
-  alterparam $param = \$&trial
-  reset
-  op
-  let iq = v(iq)
-  if iq < $target
-    let code = trial
-  end
-  let bit = floor(bit/2)
-end
-echo stress_code $name \$&code
-alterparam $param = \$&code
-alterparam $half = 1
+foreach name {hp lp} {
+    puts $channel "[stress::trim_search $name]
 
 * $name at +6 dBm available
 alterparam arf = $amplitude
@@ -225,14 +113,11 @@ puts "ngspice [expr {([clock milliseconds] - $started) / 1000}] s wall, log $log
 set channel [open $log r]
 set text [read $channel]
 close $channel
-foreach {line name code} [regexp -all -inline -line {^stress_code (\w+) (\d+)$} $text] {
-    puts "trim: $name code $code"
-    if {$code == 0 || $code == 63} {
-        fail "$name trim search ended at code $code"
-    }
+if {[catch {stress::log_codes $text {hp lp}} codes]} {
+    fail "$codes, see $log"
 }
-if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|error).*$} $text line]} {
-    fail "ngspice: $line"
+dict for {name code} $codes {
+    puts "trim: $name code $code"
 }
 
 # reduction

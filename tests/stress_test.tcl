@@ -148,5 +148,152 @@ fails "no rows after the start" {
 } "*no data rows at or after*"
 file delete -force $scratch_dir
 
+# bench helpers
+set scratch_dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] stress_bench_[pid]]
+file mkdir $scratch_dir
+
+set env(STRESS_TEST_SETTING) ""
+check "empty setting gives the default" [expr {[stress::setting STRESS_TEST_SETTING 7] eq "7"}]
+set env(STRESS_TEST_SETTING) ss
+check "setting from the environment" [expr {[stress::setting STRESS_TEST_SETTING 7] eq "ss"}]
+unset env(STRESS_TEST_SETTING)
+check "unset setting gives the default" [expr {[stress::setting STRESS_TEST_SETTING tt] eq "tt"}]
+
+# header written outside signoff, then signoff's own
+set saved_header [expr {[info exists env(SIGNOFF_HEADER)] ? $env(SIGNOFF_HEADER) : ""}]
+unset -nocomplain env(SIGNOFF_HEADER)
+set userinit [info exists env(SPICE_USERINIT_DIR)]
+if {[info exists env(PDK_ROOT)]} {
+    set header [stress::header $scratch_dir 2.0 1.32]
+    check "typical header path" [expr {$header eq [file join $scratch_dir header.spice]}]
+    check "typical header supplies" [expr {[stress::supplies $header] eq {vdd 2.0 v12 1.32}}]
+    check "spiceinit beside the deck" [expr {$userinit || [file exists [file join $scratch_dir .spiceinit]]}]
+}
+set env(SIGNOFF_HEADER) [file join $scratch_dir signoff.spice]
+write_table $env(SIGNOFF_HEADER) ".lib models mos_ss\n.temp 105\n.param vdd = 1.6\n.param v12=1.08\n.param other=3\n"
+check "signoff header kept" [expr {[stress::header $scratch_dir 2.0 1.32] eq $env(SIGNOFF_HEADER)}]
+check "supplies with spaces" [expr {[stress::supplies $env(SIGNOFF_HEADER)] eq {vdd 1.6 v12 1.08}}]
+
+set written [stress::header_with $env(SIGNOFF_HEADER) [file join $scratch_dir over.spice] {vdd 2.0 v12 1.32}]
+check "supplies written over" [expr {[stress::supplies $written] eq {vdd 2.0 v12 1.32}}]
+set channel [open $written r]
+set text [read $channel]
+close $channel
+check "other lines kept" [expr {[string match "*.temp 105*" $text] && [string match "*other=3*" $text]}]
+fails "header without the parameter" {
+    stress::header_with $written [file join $scratch_dir bad.spice] {vcg 1.5}
+} "*sets no vcg*"
+write_table [file join $scratch_dir short.spice] ".param vdd=1.8\n"
+fails "header without v12" {
+    stress::supplies [file join $scratch_dir short.spice]
+} "*sets no v12*"
+if {$saved_header ne ""} {
+    set env(SIGNOFF_HEADER) $saved_header
+} else {
+    unset env(SIGNOFF_HEADER)
+}
+
+# leaves and the macro read from a project tree
+set saved_netlist [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
+unset -nocomplain env(SIGNOFF_NETLIST)
+set leaves [stress::leaves /project]
+check "seven schematic leaves" [expr {[llength $leaves] == 7 && [lindex $leaves 0] eq "/project/build/xschem/pa_core.spice"}]
+check "vpa network among the leaves" [expr {"/project/build/xschem/vpa_network.spice" in $leaves}]
+set env(SIGNOFF_NETLIST) /signoff/cells.spice
+check "signoff netlist alone" [expr {[stress::leaves /project] eq {/signoff/cells.spice}}]
+if {$saved_netlist ne ""} {
+    set env(SIGNOFF_NETLIST) $saved_netlist
+} else {
+    unset env(SIGNOFF_NETLIST)
+}
+
+set project [file join $scratch_dir project]
+file mkdir [file join $project spice] [file join $project benches lib]
+write_table [file join $project leaf.spice] ".subckt cell d g s\nXM1 d g s s sg13_lv_nmos w=1u l=0.13u\n.ends cell\n"
+write_table [file join $project spice jactap_analog.spice] ".subckt jactap_analog a b\nxc a b 0 cell\nXMH a b 0 0 sg13_hv_nmos w=1u l=0.45u\n.ends jactap_analog\n"
+write_table [file join $project benches lib iq_probe.spice] ".subckt iq_probe a\nR1 a 0 1\n.ends iq_probe\n"
+write_table [file join $project benches lib rf_source.spice] ".subckt rf_source a\nR1 a 0 25\n.ends rf_source\n"
+write_table [file join $project benches lib package.spice] ".subckt package_line a b\nL1 a b 1n\n.ends package_line\n"
+write_table [file join $project benches analog_harness.spice] ".include lib/package.spice\nxpackage vpa pin package_line\nxdut p q jactap_analog\n"
+set macro [stress::macro_devices $project [list [file join $project leaf.spice]]]
+check "macro devices" [expr {$macro eq {{xdut.xc.XM1 sg13_lv_nmos p q 0} {xdut.XMH sg13_hv_nmos p q 0}}}]
+fails "missing leaf" {
+    stress::macro_devices $project {}
+} "*unknown subcircuit cell*"
+
+# common-source devices by their nets
+set cells {
+    {a sg13_lv_nmos xdut.xhp_p xdut.ghp_p 0}
+    {b sg13_lv_nmos xdut.xhp_n xdut.ghp_n 0}
+    {c sg13_hv_nmos xdut.tap_hp_p xdut.vcg xdut.xhp_p}
+    {d sg13_lv_nmos xdut.xlp_p xdut.glp_p 0}
+    {e sg13_lv_nmos xdut.xhp_p xdut.vb_hp 0}
+    {f sg13_lv_nmos xdut.xrhp xdut.ghp_p 0}
+}
+check "hp common source" [expr {[stress::common_source $cells hp] eq {a b}}]
+check "lp common source" [expr {[stress::common_source $cells lp] eq {d}}]
+
+# deck text
+set text [stress::includes /project /run/header.spice {/leaf/a.spice /leaf/b.spice}]
+set lines [split $text \n]
+check "header first" [expr {[lindex $lines 0] eq ".include /run/header.spice"}]
+check "bench options" [expr {[lindex $lines 1] eq ".option reltol=1e-3 trtol=20 method=trap"}]
+check "harness last" [expr {[lindex $lines end] eq ".include /project/benches/analog_harness.spice"}]
+check "leaves before the macro" [expr {[lsearch $lines "*/leaf/b.spice"] < [lsearch $lines "*jactap_analog.spice"]}]
+
+set lines [split [stress::saves {v(a) v(b) v(c) v(d) v(e) v(f) v(g) i(vload)}] \n]
+check "six vectors a save" [expr {[lindex $lines 0] eq ".save v(a) v(b) v(c) v(d) v(e) v(f)"}]
+check "last save short" [expr {[lindex $lines 1] eq ".save v(g) i(vload)"}]
+check "control block opened" [expr {[lindex $lines 2] eq ".control" && "set num_threads=1" in $lines}]
+
+set hp [stress::trim_search hp]
+check "hp search on chp" [string match "*alterparam mode = 1*alterparam chp = \$&trial*if iq < 16m*echo stress_code hp \$&code*alterparam chp = \$&code*alterparam hhalf = 1" $hp]
+set lp [stress::trim_search lp]
+check "lp search on clp" [string match "*alterparam mode = 0*alterparam clp = \$&trial*if iq < 4m*echo stress_code lp \$&code*alterparam lhalf = 1" $lp]
+fails "unknown mode" {stress::trim_search off} "*no mode off*"
+
+# trim codes from a log
+check "codes read" [expr {[stress::log_codes "x\nstress_code hp 26\nstress_code lp 31\n" {hp lp}] eq {hp 26 lp 31}}]
+fails "code at the top" {stress::log_codes "stress_code hp 63\n" hp} "*ended at code 63*"
+fails "code at zero" {stress::log_codes "stress_code lp 0\n" lp} "*ended at code 0*"
+fails "code missing" {stress::log_codes "stress_code hp 20\n" {hp lp}} "*no trim code for lp*"
+fails "code twice" {stress::log_codes "stress_code hp 20\nstress_code hp 21\n" hp} "*reported twice*"
+fails "simulator error" {
+    stress::log_codes "stress_code hp 20\nError: timestep too small\n" hp
+} "*ngspice: Error: timestep too small*"
+
+# window figures on a hand-made table
+# From 1 ns on, (vp - vm) * i is 2, 2 and 5 W at 1, 2 and 3 ns: the trapezoid gives 5.5 nJ over 2 ns.
+set table_path [file join $scratch_dir window.txt]
+write_table $table_path { time v(vp) v(vm) i(vload)
+ 0.0    9.0  0.0  9.0
+ 1e-9   2.0  1.0  2.0
+ 2e-9   1.0 -1.0  1.0
+ 3e-9   3.0  0.5  2.0
+}
+set table [stress::read_table $table_path]
+check "window range" [expr {[stress::window_range $table vp 1e-9] eq {1.0 3.0}}]
+check "range from the start" [expr {[stress::window_range $table vp 0] eq {1.0 9.0}}]
+check "window power" [near [stress::window_power $table vp vm i(vload) 1e-9] 2.75 1e-12]
+fails "range of a net not simulated" {stress::window_range $table vq 0} "*vq is not in*"
+fails "power after the last row" {stress::window_power $table vp vm i(vload) 3e-9} "*fewer than two data rows*"
+fails "range after the last row" {stress::window_range $table vp 4e-9} "*no data rows*"
+
+# loads of a 2:1 VSWR on 50 ohm
+foreach {resistance reactance phase} {100 0 0 25 0 180 40 30 90 40 -30 -90} {
+    lassign [stress::reflection $resistance $reactance 50.0] magnitude angle
+    check "reflection of $resistance$reactance j" [expr {[near $magnitude [expr {1.0 / 3.0}] 1e-9] && [near $angle $phase 1e-6]}]
+}
+check "matched load" [expr {[stress::reflection 50 0 50] eq {0.0 0.0}}]
+set omega [expr {2.0 * acos(-1) * 1.8e9}]
+foreach reactance {0 30 -30} {
+    lassign [stress::load_elements 40 $reactance 1.8e9] resistance inductance capacitance
+    check "load $reactance ohm reactance" [near [expr {$omega * $inductance - 1.0 / ($omega * $capacitance)}] $reactance 1e-9]
+    check "load $reactance ohm elements" [expr {$resistance == 40 && $inductance > 0 && $capacitance > 0}]
+}
+check "dc block" [expr {[lindex [stress::load_elements 100 30 1.8e9] 2] == 1e-9}]
+fails "load without resistance" {stress::load_elements 0 30 1.8e9} "*not positive*"
+file delete -force $scratch_dir
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -464,3 +464,306 @@ proc stress::worst {state_peaks class} {
     }
     return $best
 }
+
+# benches around the macro
+
+proc stress::setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# Runs outside signoff get a typical header at the supplies given, and the kit's
+# .spiceinit beside the deck, because nothing else loads the PSP models there.
+proc stress::header {rundir vdd v12} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set header $::env(SIGNOFF_HEADER)
+    } else {
+        set header [file join $rundir header.spice]
+        set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+        set channel [open $header w]
+        puts $channel "* tt at the stress supplies"
+        puts $channel ".lib $models/cornerMOSlv.lib mos_tt"
+        puts $channel ".lib $models/cornerMOShv.lib mos_tt"
+        puts $channel ".lib $models/cornerRES.lib res_typ"
+        puts $channel ".lib $models/cornerCAP.lib cap_typ"
+        puts $channel ".option method=gear reltol=1e-4"
+        puts $channel ".temp 27"
+        puts $channel ".param vdd=$vdd"
+        puts $channel ".param v12=$v12"
+        close $channel
+    }
+    if {![info exists ::env(PDK)] || $::env(PDK) ne "ihp-sg13g2"} {
+        set ::env(PDK) ihp-sg13g2
+    }
+    if {![info exists ::env(SPICE_USERINIT_DIR)] && ![file exists [file join $rundir .spiceinit]]} {
+        file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $rundir
+    }
+    return $header
+}
+
+# vdd and v12 as a header sets them
+proc stress::supplies {header} {
+    set supplies [dict create]
+    foreach item [logical_lines $header] {
+        if {[regexp -nocase {^\.param\s+(vdd|v12)\s*=\s*([-0-9.eE+]+)\s*$} [lindex $item 1] -> name value]} {
+            dict set supplies [string tolower $name] $value
+        }
+    }
+    foreach name {vdd v12} {
+        if {![dict exists $supplies $name]} {
+            error "stress: header $header sets no $name"
+        }
+    }
+    return $supplies
+}
+
+# copy of a header with some of its .param values written over
+proc stress::header_with {source target values} {
+    if {![file readable $source]} {
+        error "stress: header $source cannot be read"
+    }
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            dict for {name value} $values {
+                if {[regsub -nocase "(\\s)${name}\\s*=\\s*\[-0-9.eE+\]+" $line "\\1${name}=$value" line]} {
+                    lappend found $name
+                }
+            }
+        }
+        lappend lines $line
+    }
+    foreach name [dict keys $values] {
+        if {$name ni $found} {
+            error "stress: header $source sets no $name"
+        }
+    }
+    set channel [open $target w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $target
+}
+
+# leaf netlists: signoff's own, or the schematics of a build
+proc stress::leaves {root} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        return [list $::env(SIGNOFF_NETLIST)]
+    }
+    set leaves {}
+    foreach cell {pa_core pa_feed autotransformer driver bias_dac sense vpa_network} {
+        lappend leaves [file join $root build xschem $cell.spice]
+    }
+    return $leaves
+}
+
+# every MOS device of the macro in its harness
+proc stress::macro_devices {root leaves} {
+    set library [dict create]
+    foreach path $leaves {
+        read_netlist library $path
+    }
+    foreach path {spice/jactap_analog.spice benches/lib/iq_probe.spice
+            benches/lib/rf_source.spice benches/lib/package.spice} {
+        read_netlist library [file join $root $path]
+    }
+    set top [read_netlist library [file join $root benches analog_harness.spice]]
+    return [flatten $library $top]
+}
+
+# the lv common-source devices of one cell (hp or lp), found by their drain and gate nets
+proc stress::common_source {devices cell} {
+    set names {}
+    foreach device $devices {
+        lassign $device name model drain gate
+        if {[device_class $model] eq "lv"
+                && [regexp "(^|\\.)x${cell}_\[pn\]\$" $drain]
+                && [regexp "(^|\\.)g${cell}_\[pn\]\$" $gate]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# deck lines from the header to the harness
+proc stress::includes {root header leaves} {
+    set lines [list ".include $header"]
+
+    # At reltol 1e-4 the steps fall to 5 ps and one RF state takes 15 minutes.
+    # Looser tolerances hold the step at its 20 ps limit, and trap replaces gear
+    # because gear damps the output network's swing by 3% at that step. Against
+    # 10 ps steps the HP peaks at tt read 4 mV low (lv) and 25 mV low (hv).
+    lappend lines ".option reltol=1e-3 trtol=20 method=trap"
+    foreach path $leaves {
+        lappend lines ".include $path"
+    }
+    foreach path {spice/jactap_analog.spice benches/lib/iq_probe.spice
+            benches/lib/rf_source.spice benches/analog_harness.spice} {
+        lappend lines ".include [file join $root $path]"
+    }
+    return [join $lines \n]
+}
+
+# .save lines of six vectors each, then the start of the control block
+proc stress::saves {vectors} {
+    set lines {}
+    foreach {a b c d e f} $vectors {
+        lappend lines ".save [string trim [join [list $a $b $c $d $e $f] { }]]"
+    }
+    lappend lines ".control" "set num_threads=1" "set noaskquit" "set wr_singlescale" \
+        "set wr_vecnames" "set numdgt=7"
+    return [join $lines \n]
+}
+
+# binary search of one cell's code on the current of both halves, RF off, then the half bit set
+proc stress::trim_search {mode} {
+    switch -- $mode {
+        hp {lassign {1 chp hhalf 16m} select param half target}
+        lp {lassign {0 clp lhalf 4m} select param half target}
+        default {error "stress: no mode $mode"}
+    }
+    return "
+* $mode trim search on the current of both halves
+alterparam mode = $select
+alterparam chp = 0
+alterparam clp = 0
+alterparam hhalf = 0
+alterparam lhalf = 0
+alterparam arf = 0
+let code = 0
+let bit = 32
+while bit >= 1
+  let trial = code + bit
+  alterparam $param = \$&trial
+  reset
+  op
+  let iq = v(iq)
+  if iq < $target
+    let code = trial
+  end
+  let bit = floor(bit/2)
+end
+echo stress_code $mode \$&code
+alterparam $param = \$&code
+alterparam $half = 1"
+}
+
+# trim codes from an ngspice log, refused at either end of the range or after a simulator error
+proc stress::log_codes {text modes} {
+    set codes [dict create]
+    foreach {line name code} [regexp -all -inline -line {^stress_code (\w+) (\d+)$} $text] {
+        if {[dict exists $codes $name]} {
+            error "stress: $name trim search reported twice"
+        }
+        if {$code == 0 || $code == 63} {
+            error "stress: $name trim search ended at code $code"
+        }
+        dict set codes $name $code
+    }
+    foreach mode $modes {
+        if {![dict exists $codes $mode]} {
+            error "stress: no trim code for $mode in the log"
+        }
+    }
+    if {[regexp -nocase -line {^.*(timestep too small|simulation\(s\) aborted|error).*$} $text line]} {
+        error "stress: ngspice: $line"
+    }
+    return $codes
+}
+
+# least and largest value of one net from the start time on
+proc stress::window_range {table net start} {
+    set index [lsearch -exact [dict get $table names] $net]
+    if {$index < 1} {
+        error "stress: net $net is not in the simulation results"
+    }
+    set low ""
+    set high ""
+    foreach row [dict get $table rows] {
+        if {[lindex $row 0] < $start} {
+            continue
+        }
+        set value [lindex $row $index]
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        error "stress: no data rows at or after $start s"
+    }
+    return [list $low $high]
+}
+
+# time average of (v(plus) - v(minus)) * current from the start time on, by the trapezoid rule
+proc stress::window_power {table plus minus current start} {
+    set columns {}
+    foreach net [list $plus $minus $current] {
+        set index [lsearch -exact [dict get $table names] $net]
+        if {$index < 1} {
+            error "stress: $net is not in the simulation results"
+        }
+        lappend columns $index
+    }
+    lassign $columns a b c
+    set energy 0.0
+    set first ""
+    set previous ""
+    foreach row [dict get $table rows] {
+        set time [lindex $row 0]
+        if {$time < $start} {
+            continue
+        }
+        set power [expr {([lindex $row $a] - [lindex $row $b]) * [lindex $row $c]}]
+        if {$previous eq ""} {
+            set first $time
+        } else {
+            lassign $previous last_time last_power
+            set energy [expr {$energy + 0.5 * ($power + $last_power) * ($time - $last_time)}]
+        }
+        set previous [list $time $power]
+    }
+    if {$previous eq "" || [lindex $previous 0] <= $first} {
+        error "stress: fewer than two data rows at or after $start s"
+    }
+    return [expr {$energy / ([lindex $previous 0] - $first)}]
+}
+
+# reflection magnitude and phase in degrees of R + jX against a real reference
+proc stress::reflection {resistance reactance reference} {
+    set denominator [expr {($resistance + $reference) ** 2 + $reactance ** 2}]
+    if {$denominator == 0} {
+        error "stress: no reflection for a load of zero against zero"
+    }
+    set real [expr {(($resistance - $reference) * ($resistance + $reference) + $reactance ** 2) / $denominator}]
+    set imaginary [expr {2.0 * $reference * $reactance / $denominator}]
+    set magnitude [expr {hypot($real, $imaginary)}]
+    set phase [expr {$magnitude < 1e-9 ? 0.0 : atan2($imaginary, $real) * 180.0 / acos(-1)}]
+    return [list $magnitude $phase]
+}
+
+# series R, L and C of a load R + jX at one frequency. Every load carries both an L and a C,
+# solved so that the pair gives exactly X at that frequency, because one deck then steps through
+# the loads by alterparam. The C is 1 nF where X is not negative, so it only blocks DC.
+proc stress::load_elements {resistance reactance frequency} {
+    if {$resistance <= 0} {
+        error "stress: load resistance $resistance is not positive"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    if {$reactance >= 0} {
+        set capacitance 1e-9
+        set inductance [expr {($reactance + 1.0 / ($omega * $capacitance)) / $omega}]
+    } else {
+        set inductance 10e-12
+        set capacitance [expr {1.0 / ($omega * ($omega * $inductance - $reactance))}]
+    }
+    return [list $resistance $inductance $capacitance]
+}

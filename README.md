@@ -68,6 +68,7 @@ Each figure is the time of one run of the bench in the CI run of e975fea (41 min
 | lp_pae | 8.1 to 11.5 min | DC trim search, then three or four 400 ns passes of the input search |
 | stability | 0.4 to 0.5 min | two trim searches, S-parameters at 300 points, two 40 ns common-mode steps |
 | stress | 2.9 to 5.0 min | five states at 2.0 V, 0.3 us RF and 2 us idle each |
+| stress_vswr | 10 min tt (`signoff sim`) | both trims, then 0.3 us at 2.0 V and +6 dBm available into each of four 2:1 VSWR loads in each mode, in one ngspice run |
 | sweep | 4.0 min | trim search, then four 2 dB steps from 0 to +6 dBm available, 0.56 us |
 | model | 9.1 min tt (5.1 to 7.4 min at the other corners) | trims, then the HP and LP slices with their cells and, at tt, the stepped transistor reference, side by side; the fit and the Icarus model |
 | logic | under 1 s | Icarus testbench and reset test |
