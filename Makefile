@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS := autotransformer vpa_network pa_core pa_feed driver bias_dac sense
+CELLS := autotransformer vpa_network pa_core pa_feed driver bias_dac sense inner_clamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

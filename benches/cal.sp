@@ -27,6 +27,11 @@ RMODE mode_s mode 100
 xdut rfin_p rfin_n rfout_p rfout_n vpa_pin v12 0 iref clk en mode ready err jactap
 xiq xdut.xanalog.xtransformer.ctap xdut.xanalog.xtransformer.n3 xdut.xanalog.xtransformer.n4 xdut.xanalog.xtransformer.wtap_hp_p iq iq_probe
 
+* each cell's drain current from its tap wire loads, and the current of each inner-node clamp
+.save all @r.xdut.xanalog.xtransformer.rw1[i] @r.xdut.xanalog.xtransformer.rw2[i]
++ @r.xdut.xanalog.xtransformer.rw3[i] @r.xdut.xanalog.xtransformer.rw4[i]
++ @r.xdut.xanalog.rwcl1[i] @r.xdut.xanalog.rwcl2[i] @r.xdut.xanalog.rwcl3[i] @r.xdut.xanalog.rwcl4[i]
+
 .control
 set num_threads=1
 set noaskquit
@@ -80,6 +85,41 @@ let code_hp = 32*(h5 gt vt) + 16*(h4 gt vt) + 8*(h3 gt vt) + 4*(h2 gt vt) + 2*(h
 let code_lp = 32*(l5 gt vt) + 16*(l4 gt vt) + 8*(l3 gt vt) + 4*(l2 gt vt) + 2*(l1 gt vt) + (l0 gt vt)
 let err_flag = err_level gt vt
 
+* the current leaves each cell's drain towards the winding, so both tap sums are negated
+let i_hp_cell = -(@r.xdut.xanalog.xtransformer.rw1[i] + @r.xdut.xanalog.xtransformer.rw2[i])
+let i_lp_cell = -(@r.xdut.xanalog.xtransformer.rw3[i] + @r.xdut.xanalog.xtransformer.rw4[i])
+let i_clamp_hp = @r.xdut.xanalog.rwcl1[i] + @r.xdut.xanalog.rwcl2[i]
+let i_clamp_lp = @r.xdut.xanalog.rwcl3[i] + @r.xdut.xanalog.rwcl4[i]
+
+* each search runs with its cell on and the other cell off, so the off cell is read as each search ends
+meas tran t_lp_search when v(xdut.lp_on)=0.6 rise=1
+let t5 = t_lp_search - 0.2u
+let t6 = t_ready - 0.2u
+meas tran off_lp_search avg i_lp_cell from=$&t5 to=$&t_lp_search
+meas tran off_hp_search avg i_hp_cell from=$&t6 to=$&t_ready
+meas tran clamp_hp_hp_search avg i_clamp_hp from=$&t5 to=$&t_lp_search
+meas tran clamp_lp_hp_search avg i_clamp_lp from=$&t5 to=$&t_lp_search
+meas tran clamp_hp_lp_search avg i_clamp_hp from=$&t6 to=$&t_ready
+meas tran clamp_lp_lp_search avg i_clamp_lp from=$&t6 to=$&t_ready
+meas tran off_lp avg i_lp_cell from=$&t1 to=$&t2
+meas tran off_hp avg i_hp_cell from=$&t3 to=$&t4
+meas tran clamp_hp_in_hp avg i_clamp_hp from=$&t1 to=$&t2
+meas tran clamp_lp_in_hp avg i_clamp_lp from=$&t1 to=$&t2
+meas tran clamp_hp_in_lp avg i_clamp_hp from=$&t3 to=$&t4
+meas tran clamp_lp_in_lp avg i_clamp_lp from=$&t3 to=$&t4
+let off_lp_search_ua = off_lp_search*1e6
+let off_hp_search_ua = off_hp_search*1e6
+let clamp_hp_hp_search_ua = clamp_hp_hp_search*1e6
+let clamp_lp_hp_search_ua = clamp_lp_hp_search*1e6
+let clamp_hp_lp_search_ua = clamp_hp_lp_search*1e6
+let clamp_lp_lp_search_ua = clamp_lp_lp_search*1e6
+let off_lp_ua = off_lp*1e6
+let off_hp_ua = off_hp*1e6
+let clamp_hp_in_hp_ua = clamp_hp_in_hp*1e6
+let clamp_lp_in_hp_ua = clamp_lp_in_hp*1e6
+let clamp_hp_in_lp_ua = clamp_hp_in_lp*1e6
+let clamp_lp_in_lp_ua = clamp_lp_in_lp*1e6
+
 let done_us = (t_ready - t_en)*1e6
 let iq_hp_ma = iq_hp*1e3
 let iq_lp_ma = iq_lp*1e3
@@ -97,5 +137,17 @@ echo "iq_lp_ma = $&iq_lp_ma"
 echo "iq_hp_err_pct = $&iq_hp_err_pct"
 echo "iq_lp_err_pct = $&iq_lp_err_pct"
 echo "lp_idle_mw = $&lp_idle_mw"
+echo "off_lp_end_hp_search_ua = $&off_lp_search_ua"
+echo "off_hp_end_lp_search_ua = $&off_hp_search_ua"
+echo "clamp_hp_end_hp_search_ua = $&clamp_hp_hp_search_ua"
+echo "clamp_lp_end_hp_search_ua = $&clamp_lp_hp_search_ua"
+echo "clamp_hp_end_lp_search_ua = $&clamp_hp_lp_search_ua"
+echo "clamp_lp_end_lp_search_ua = $&clamp_lp_lp_search_ua"
+echo "off_lp_in_hp_ua = $&off_lp_ua"
+echo "off_hp_in_lp_ua = $&off_hp_ua"
+echo "clamp_hp_in_hp_ua = $&clamp_hp_in_hp_ua"
+echo "clamp_lp_in_hp_ua = $&clamp_lp_in_hp_ua"
+echo "clamp_hp_in_lp_ua = $&clamp_hp_in_lp_ua"
+echo "clamp_lp_in_lp_ua = $&clamp_lp_in_lp_ua"
 .endc
 .end

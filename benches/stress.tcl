@@ -19,6 +19,15 @@ if {[catch {
     set supplies [stress::supplies $header]
     set leaves [stress::leaves $root]
     set devices [stress::macro_devices $root $leaves]
+
+    # each inner node and the wire resistor that feeds its clamp
+    set analog [dict create]
+    stress::read_netlist analog [file join $root spice jactap_analog.spice]
+    set inner {HP_P xhp_p HP_N xhp_n LP_P xlp_p LP_N xlp_n}
+    set feeds {}
+    foreach {label net} $inner {
+        lappend feeds $label "@r.xdut.[stress::resistor_on $analog jactap_analog $net]\[i\]"
+    }
 } message]} {
     fail $message
 }
@@ -39,6 +48,9 @@ set probes [lsort -unique $probes]
 set vectors {}
 foreach net $probes {
     lappend vectors "v($net)"
+}
+foreach {label current} $feeds {
+    lappend vectors $current
 }
 
 # +6 dBm available is 0.631 V open-circuit a side behind 25 ohm
@@ -149,6 +161,22 @@ foreach {state settings} $states {
         }
     }
     puts [format "state %-8s centre tap %.2f mA mean, VPA %.3f V" $state [expr {1e3 * $sum / $count}] $vpa]
+
+    # inner-node peaks and mean clamp currents
+    set line [format "state %-8s inner node peak" $state]
+    foreach {label net} $inner {
+        set peak [dict get [stress::pair_peaks $table [list [list xdut.$net 0]] [dict get $settings from]] [list xdut.$net 0]]
+        append line [format " %s %.3f V" $label $peak]
+        dict set inner_peaks $state $label $peak
+    }
+    puts $line
+    set line [format "state %-8s clamp mean" $state]
+    foreach {label current} $feeds {
+        set mean [stress::column_mean $table $current [dict get $settings from]]
+        append line [format " %s %.3f uA" $label [expr {1e6 * $mean}]]
+        dict set clamp_means $state $label $mean
+    }
+    puts $line
 }
 
 foreach {state settings} $states {
@@ -165,3 +193,17 @@ foreach class {lv hv} {
     puts [format "worst %s: %s %s %.3f V, state %s" $class $name $pair $volts $state]
     puts [format "%s_peak_v = %.4f" $class $volts]
 }
+
+# largest inner node over every state and largest clamp current with RF idle
+set peak 0.0
+set idle 0.0
+foreach {state settings} $states {
+    foreach {label net} $inner {
+        set peak [expr {max($peak, [dict get $inner_peaks $state $label])}]
+        if {![string match *_6dbm $state]} {
+            set idle [expr {max($idle, abs([dict get $clamp_means $state $label]))}]
+        }
+    }
+}
+puts [format "inner_peak_v = %.4f" $peak]
+puts [format "clamp_idle_ua = %.3f" [expr {1e6 * $idle}]]

@@ -387,3 +387,36 @@ The decoupling is therefore damped and designed with the trap as one network (xs
      - 14.59 dBm, 19.96%
 
 The 40 ohm rsil resistor and three 20 pF MIM capacitors were kept, with a 30 pH wire load on the trap's return. The drawn network gives each HP drain 7.0 ohm at 3.6 GHz and 82 ohm at most (at 1.55 GHz), and the tap itself 5.7 and 37 ohm (ctap, tt, extracted core). hp_pae at tt on the committed network reads 14.60 dBm and 20.01% (139.1 mW), with 0.88 V of drain fundamental a side and 0.12 V of even-mode second harmonic, against 0.80 and 0.61 V at the review. The common-mode step of the stability bench now decays to 0.008 of its first swing in HP mode and 0.010 in LP mode (0.059 and 0.068 before), and K and Delta stay within their rows (stability, tt, extracted core). At ss_hot the network gave 10.33 dBm against 10.09 dBm for the package line alone.
+
+Inner-node clamp
+----------------
+
+At 2.0 V and +6 dBm available the on cell's inner node rose towards the cascode gate while its common-source device was off, to 1.75 V at tt and 2.07 V at ff_cold (stress, extracted core), and the off LP cell's node followed the drain swing through its cascode. Each inner node now has a PMOS clamp to VSS beside the core (xschem/inner_clamp.sch). The clamp's gate rests at 10/11 of V12 (1.20 V at 1.32 V) from a divider that is enabled in either mode, so its source must pass about 1.6 V before it conducts at idle. Under drive an sg13_hv_nmos detector from the gate to the inner node pulls the gate down to the node's trough plus one threshold, and a MIM capacitor holds it there, so only a node that swings is clamped. The on cell's node sits near 1.2 V at ff_cold and the off cell's at 1.16 to 1.39 V on its bleed, and neither reaches the clamp's threshold at idle.
+
+The first cut (HP clamp 1600 um, detector 60 um, gate fed through 33 kohm) met 1.5 V at tt, ss_hot and ff_cold (1.43, 1.39 and 1.49 V) but reached 1.525 V at ss_cold, where the thresholds of the detector and of the PMOS are both highest and the clamp sank only 2.1 mA mean. Read in 20 ns slices, the HP gate was still falling through the stress window (0.865 V at 100 to 120 ns, 0.823 V at 280 to 300 ns), so the peak was set by how fast the detector pulled the gate down:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - stress_lv at ss_cold
+     - hp_pae at tt
+   * - first cut
+     - 1.525 V
+     - 14.61 dBm, 19.96%
+   * - HP clamp 2400 um
+     - 1.503 V
+     - not run
+   * - and 130 kohm gate feed
+     - 1.500 V
+     - 14.47 dBm, 19.04%
+   * - and detectors four times wider (HP 240 um, LP 120 um), kept
+     - 1.469 V
+     - 14.63 dBm, 19.70%
+   * - the same with the HP clamp back at 1600 um
+     - 1.487 V
+     - 14.67 dBm, 19.91%
+
+(stress and hp_pae, extracted core, signoff sim on e3ac0f4 with the clamp added.) The 2400 um clamp was kept for its margin into a mismatched load. With it, stress gives 1.36 V at tt, 1.34 V at ss_hot (a driver device, the inner nodes 1.32 V), 1.47 V at ss_cold and 1.46 V at ff_cold (the off LP common-source device). With RF idle the largest clamp current is 1.7 uA a side (ss_hot, LP mode), against the 4 mA LP target. cal ends on the codes and currents it gave without the clamp: 32 and 37 with 15.92 and 4.03 mA at tt, 26 and 30 with 16.22 and 3.95 mA at ff_cold, and 34 and 40 with 15.88 and 4.09 mA at ss_cold. At the end of each search the off cell draws 15 to 16 uA at tt, 21 to 22 uA at ff_cold and 8 uA at ss_cold, nearly all of it its inner-node bleeds, and the clamps at most 1.3 uA.
+
+The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is not drawn yet, and its wire loads (1.5 ohm and 50 fF a node) are estimates.

@@ -20,6 +20,19 @@ xcore VSS tap_hp_p tap_hp_n tap_lp_p tap_lp_n vcg ghp_p ghp_n glp_p glp_n
 xfeed VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
 + xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp BYPASS_HP BYPASS_LP pa_feed
 
+* inner-node clamps beside the core
+* Each wire load is a 150 um Metal3 strap 10 um wide from the core edge to the clamp
+* (1.3 ohm, 18 fF of area and about 30 fF of fringe), taken as 1.5 ohm and 50 fF.
+RWCL1 xhp_p clamp_hp_p 1.5
+RWCL2 xhp_n clamp_hp_n 1.5
+RWCL3 xlp_p clamp_lp_p 1.5
+RWCL4 xlp_n clamp_lp_n 1.5
+CWCL1 clamp_hp_p VSS 50f
+CWCL2 clamp_hp_n VSS 50f
+CWCL3 clamp_lp_p VSS 50f
+CWCL4 clamp_lp_n VSS 50f
+xclamp clamp_hp_p clamp_hp_n clamp_lp_p clamp_lp_n HP_ON LP_ON V12 VSS inner_clamp
+
 * replica current against IREF
 xsense VPA V12 VSS repd IREF SENSE_ON STROBE CMP sense
 

@@ -40,6 +40,15 @@ check "nets without ground" [expr {[stress::nets $devices] eq [lsort {
 check "subcircuit ports" [expr {[dict get $library inner ports] eq {in out vdd vss}}]
 check "passives skipped, elements kept" [expr {[llength [dict get $library outer body]] == 6}]
 
+# series resistor on a net
+check "resistor on a net" [expr {[stress::resistor_on $library Outer N2] eq "r1"}]
+fails "no resistor on a net" {
+    stress::resistor_on $library outer a
+} "*0 resistors on a in outer*"
+fails "resistor in an unknown cell" {
+    stress::resistor_on $library no_such_cell n2
+} "*no subcircuit no_such_cell*"
+
 # the same cell read twice is an error
 fails "duplicate subcircuit" {
     stress::read_netlist library [case stress_two_level.spice]
@@ -90,6 +99,14 @@ set peaks [stress::pair_peaks $table {{ga 0} {ga na} {na 0}} 1e-9]
 check "a gs" [near [dict get $peaks {ga 0}] 1.4 1e-9]
 check "a gd" [near [dict get $peaks {ga na}] 1.7 1e-9]
 check "a ds" [near [dict get $peaks {na 0}] 1.0 1e-9]
+check "column mean from the start" [near [stress::column_mean $table ga 1e-9] 0.9333333333 1e-9]
+check "column mean, upper-case name" [near [stress::column_mean $table NB 2e-9] 1.8 1e-9]
+fails "column mean of a missing column" {
+    stress::column_mean $table nq 0
+} "*nq is not in the simulation results*"
+fails "column mean after the last row" {
+    stress::column_mean $table na 1e-6
+} "*no data rows at or after*"
 set early [stress::pair_peaks $table {{ga 0}} 0]
 check "start time includes the first row" [near [dict get $early {ga 0}] 5.0 1e-9]
 
@@ -197,8 +214,9 @@ if {$saved_header ne ""} {
 set saved_netlist [expr {[info exists env(SIGNOFF_NETLIST)] ? $env(SIGNOFF_NETLIST) : ""}]
 unset -nocomplain env(SIGNOFF_NETLIST)
 set leaves [stress::leaves /project]
-check "seven schematic leaves" [expr {[llength $leaves] == 7 && [lindex $leaves 0] eq "/project/build/xschem/pa_core.spice"}]
+check "eight schematic leaves" [expr {[llength $leaves] == 8 && [lindex $leaves 0] eq "/project/build/xschem/pa_core.spice"}]
 check "vpa network among the leaves" [expr {"/project/build/xschem/vpa_network.spice" in $leaves}]
+check "inner clamp among the leaves" [expr {"/project/build/xschem/inner_clamp.spice" in $leaves}]
 set env(SIGNOFF_NETLIST) /signoff/cells.spice
 check "signoff netlist alone" [expr {[stress::leaves /project] eq {/signoff/cells.spice}}]
 if {$saved_netlist ne ""} {

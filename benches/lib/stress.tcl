@@ -557,7 +557,7 @@ proc stress::leaves {root} {
         return [list $::env(SIGNOFF_NETLIST)]
     }
     set leaves {}
-    foreach cell {pa_core pa_feed autotransformer driver bias_dac sense vpa_network} {
+    foreach cell {pa_core pa_feed autotransformer driver bias_dac sense vpa_network inner_clamp} {
         lappend leaves [file join $root build xschem $cell.spice]
     }
     return $leaves
@@ -766,4 +766,45 @@ proc stress::load_elements {resistance reactance frequency} {
         set capacitance [expr {1.0 / ($omega * ($omega * $inductance - $reactance))}]
     }
     return [list $resistance $inductance $capacitance]
+}
+
+# the one resistor of a subcircuit's body that has the net as a node
+proc stress::resistor_on {library cell net} {
+    set cell [string tolower $cell]
+    if {![dict exists $library $cell]} {
+        error "stress: no subcircuit $cell"
+    }
+    set found {}
+    foreach element [dict get $library $cell body] {
+        if {[dict get $element kind] ne "r"} {
+            continue
+        }
+        if {[string tolower $net] in [string tolower [dict get $element nodes]]} {
+            lappend found [string tolower [dict get $element name]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "stress: [llength $found] resistors on $net in $cell, one expected"
+    }
+    return [lindex $found 0]
+}
+
+# mean of one column from the start time on
+proc stress::column_mean {table name start} {
+    set column [lsearch -exact [dict get $table names] [string tolower $name]]
+    if {$column < 1} {
+        error "stress: $name is not in the simulation results"
+    }
+    set sum 0.0
+    set count 0
+    foreach row [dict get $table rows] {
+        if {[lindex $row 0] >= $start} {
+            set sum [expr {$sum + [lindex $row $column]}]
+            incr count
+        }
+    }
+    if {!$count} {
+        error "stress: no data rows at or after $start s"
+    }
+    return [expr {$sum / $count}]
 }
