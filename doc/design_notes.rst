@@ -420,3 +420,66 @@ The first cut (HP clamp 1600 um, detector 60 um, gate fed through 33 kohm) met 1
 (stress and hp_pae, extracted core, signoff sim on e3ac0f4 with the clamp added.) The 2400 um clamp was kept for its margin into a mismatched load. With it, stress gives 1.36 V at tt, 1.34 V at ss_hot (a driver device, the inner nodes 1.32 V), 1.47 V at ss_cold and 1.46 V at ff_cold (the off LP common-source device). With RF idle the largest clamp current is 1.7 uA a side (ss_hot, LP mode), against the 4 mA LP target. cal ends on the codes and currents it gave without the clamp: 32 and 37 with 15.92 and 4.03 mA at tt, 26 and 30 with 16.22 and 3.95 mA at ff_cold, and 34 and 40 with 15.88 and 4.09 mA at ss_cold. At the end of each search the off cell draws 15 to 16 uA at tt, 21 to 22 uA at ff_cold and 8 uA at ss_cold, nearly all of it its inner-node bleeds, and the clamps at most 1.3 uA.
 
 The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is not drawn yet, and its wire loads (1.5 ohm and 50 fF a node) are estimates.
+
+Cells at ss_hot, second pass
+----------------------------
+
+Each change below was preceded by a reading of the cell at its current peak at ss_hot (1.6 V, 1.08 V, 105 C). Runs marked schematic used the schematic core with the package line and the centre-tap network (signoff sim on e3ac0f4); the extracted runs used the drawn core, redrawn where the widths changed (layout/pa_core.tcl, DRC and LVS clean).
+
+With the e3ac0f4 cells the HP cell at ss_hot peaked at 53.6 mA a side with the drain at 1.05 V, 0.89 V across the cascode and 0.16 V on the common-source device, and the drain trough at 1.03 V (hp_pae, schematic, 9.46 dBm and 8.87%). The LP cell with +12 dBm available peaked at 31.4 mA with 1.14 V across the cascode, 0.11 V on the common-source device and its trough at 1.17 V (6.48 dBm), so it was short of current with drain headroom to spare.
+
+HP attempts, each read against the one before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - hp_pae at ss_hot
+     - at the current peak
+   * - 0.9 pF across the HP taps (schematic): the drains saw 36.9+j15.9 ohm at 1.8 GHz and 44.4+j0.4 ohm with it
+     - 10.03 dBm, 10.43%
+     - 51.8 mA, cascode 0.73 V, common source 0.25 V
+   * - HP cascode 1650 um and common-source banks 8 x 180 um, with the LP changes below and 0.4 pF (schematic)
+     - 9.96 dBm, 9.98%
+     - 56.1 mA, 0.73 V, 0.23 V
+   * - e3ac0f4 HP cell, HP load 45.9 ohm, 0.55 pF (schematic)
+     - 9.87 dBm, 10.04%
+     - 51.8 mA, 0.78 V, 0.19 V
+   * - HP cascode 1650 um and banks 8 x 270 um (schematic)
+     - 9.54 dBm, 9.13%
+     - 51.7 mA, 0.69 V, 0.29 V
+
+The peak stayed between 51.7 and 56.1 mA in every case, so neither the widths nor the load set the HP current at ss_hot. The tap capacitor helped only on the schematic core: on the drawn core, whose wiring already loads the taps, the HP drains see 43.3+j5.1 ohm at tt with no capacitor (tap_z, extracted), and 0.25 pF across the HP taps took hp_pae at ss_cold from 14.00 to 13.96 dBm (extracted). At ss_cold the HP cell peaks at 82.8 mA with 0.59 V across the cascode and 0.14 V on the common-source device, and the trough at 0.61 V (hp_pae, extracted, 14.00 dBm). The HP cell keeps its sizes, and main at ss_hot stays on the pending list.
+
+LP attempts (extracted unless marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - LP with +12 dBm at ss_hot
+     - lp_pae
+     - hp_pae at tt
+     - stress_lv
+   * - none (clamp in place)
+     - 6.46 dBm
+     - 10.13% tt, 9.84 dBm with +12 dBm at ss_cold
+     - 14.63 dBm, 19.70%
+     - met, 1.47 V at worst
+   * - LP cascode 1400 um
+     - 8.83 dBm
+     - 13.30% ss_cold
+     - 14.38 dBm, 19.00%
+     - 1.58 V tt, 1.62 V ff_cold (the off LP inner node in HP mode)
+   * - and the LP tap beyond the output, 30 turns with the output at 25 (72 ohm)
+     - 10.16 dBm (schematic)
+     - not run
+     - 14.09 dBm, 17.66%
+     - not run
+   * - and the output at 24 turns (LP 78 ohm, HP 45.9 ohm)
+     - 10.14 dBm, -3.05% at 10.04 dBm for 10.70 dBm in
+     - 14.58% tt
+     - 14.17 dBm, 18.09%
+     - 1.60 V tt, 1.63 V ff_cold
+
+The wider cascode took the LP peak at ss_hot to 42.9 mA with 0.59 V across the cascode (schematic, 78 ohm), and the higher LP load raised the LP efficiency at tt by four points, because the LP cell was short of current on its old load line. Both cost HP output, because in HP mode the off LP cell now hangs on a larger swing: with the LP tap at 30 turns, the off LP cell's inner node rose to 1.60 V at tt, beyond the reach of its clamp, whose detector sees no trough on a node that does not swing. The 1400 um cascode alone did the same on the old tap, 1.58 V at tt and 1.62 V at ff_cold, because a wider cascode pumps its source higher for the same subthreshold current. A three times wider LP clamp (2400 um, 240 um detector) on the moved tap gave 1.59 V at tt and 1.60 V at ff_cold (stress, extracted). The LP cell therefore keeps its 500 um cascode and its tap, and the LP rows at ss_hot and ss_cold stay on the pending list until the off cell's inner node is held by other means.

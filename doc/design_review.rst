@@ -221,3 +221,98 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
      - serious
      - Two check strobes end each search: the replica must read above IREF one LSB up and below it at the final code, or ERR rises and both cells stay off.
      - cal_vpa at tt prints err_flag and Iq
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The schematic at every corner and the drawn core were read as netlists and waveforms, with the HP chain simulated at tt and ss_hot around the drains, inner nodes, cascode gate and centre tap, the winding's common-mode impedance run in AC, and the cells at ss_hot taken apart by variants that each change one thing. A later reading of the changed plan added V12 and V13. Findings V5, V6, V7, V10, V11, V14 and V15 belong to the efficiency and mode-change work that follows, and their runs have not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The HP drains carried 0.61 V of common-mode second harmonic beside 0.80 V of fundamental at tt, because the centre tap saw about 9 ohm at 3.6 GHz.
+     - serious
+     - A 6 pF trap from VPA to VSS inside the macro (xschem/vpa_network.sch), designed with the decoupling and the package line as one network (V13). hp_pae at tt reads 0.88 V of drain fundamental and 0.12 V of even-mode second harmonic, and 14.60 dBm against 14.16 dBm (extracted core).
+     - hp_pae prints drain_h1_v and drain_even_h2_v at every corner; ctap prints the drains' and the tap's impedance at 3.6 GHz and the largest from 0.1 to 6 GHz at every corner
+   * - V2
+     - VPA had no decoupling in the macro, and every bench fed it from an ideal source through 0.1 nH.
+     - serious
+     - One package line, benches/lib/package.spice (1 nH bond wire, 0.1 ohm, 0.3 pF pad), included by every RF bench, the calibration benches and the chip bench, and the macro's own damped decoupling on VPA. The line alone cost 0.37 dB at tt (13.79 against 14.16 dBm, hp_pae, extracted core), and the network more than recovers it (design notes, Centre tap and package line).
+     - hp_pae, lp_pae, stability and chip with the line
+   * - V3
+     - At ss_hot the HP output is set by the sg13_hv cascode and the heat, not by the driver.
+     - serious
+     - Open. Four recorded attempts on the tap tuning, the cascode and common-source widths and the HP load left the current peak at 52 to 56 mA a side and the output at 9.5 to 10.0 dBm (hp_pae at ss_hot, schematic core), so the cell keeps its sizes (design notes, Cells at ss_hot, second pass). main at ss_hot stays on the pending list.
+     - hp_pae and sweep print peak_cascode_drop_v and peak_cs_vds_v at every corner
+   * - V4
+     - The LP cell at ss_hot is short of current in the same way, with its drain trough far from any knee.
+     - serious
+     - Open. A 1400 um LP cascode with the LP tap beyond the output reached 10.1 dBm at ss_hot and 14.6% at tt, but put the off LP cell's inner node at 1.58 to 1.63 V in HP mode, beyond the reach of its clamp (design notes, Cells at ss_hot, second pass). Not kept, and lp_pae at ss_hot and ss_cold stays on the pending list.
+     - lp_pae prints lp_pout_top_dbm, the LP output with +12 dBm available, at every corner
+   * - V5
+     - LP efficiency at tt is set by the cell's load line, the slice's power and the chain's low gain.
+     - serious
+     - Not run yet.
+     - not run yet
+   * - V6
+     - The HP slice takes 49 of 133 mW at tt.
+     - serious
+     - Not run yet. The slice still takes 49.3 mW at tt (hp_pae, extracted core).
+     - not run yet
+   * - V7
+     - The drawn core is one row 1619 um long whose buses carry 140 mA peaks, and neither bus resistance nor loop inductance is in any simulation.
+     - serious
+     - Not run yet. No bus estimate has been written down.
+     - not run yet
+   * - V8
+     - At 2.0 V and +6 dBm the on cell's inner node rises towards the cascode gate while its common-source device is off.
+     - serious
+     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.36 V at tt, 1.34 V at ss_hot, 1.47 V at ss_cold and 1.46 V at ff_cold, with no loss of HP output at tt (design notes, Inner-node clamp). The clamp is not drawn yet (pending list, clamp_layout).
+     - stress prints inner_peak_v and each clamp's current in every state at every corner
+   * - V9
+     - Into a 2:1 VSWR at tt the worst sg13_lv peak rises above its 50 ohm value, and the off LP common-source device leaves its rating.
+     - serious
+     - benches/stress_vswr.tcl drives both cells at +6 dBm into 100, 25, 40+j30 and 40-j30 ohm at tt, 2.0 V and 1.32 V. With the clamp the worst sg13_lv peak is 1.44 V (HP common-source device, 40+j30 ohm), the off common-source device reaches 1.38 V and the worst sg13_hv 2.46 V (HP cascode, 100 ohm), against 1.98, 1.53 and 2.45 V without it (signoff sim at tt, extracted core). No row of the specification judges the bench, and it does not look for oscillation.
+     - stress_vswr at tt prints the worst device and phase of each class
+   * - V10
+     - A change of MODE under drive puts sg13_lv devices over 1.5 V while it settles, and the LP output overshoots.
+     - serious
+     - Not run yet.
+     - not run yet
+   * - V11
+     - With a 1.8 MHz clock the HP current is still 19% low 1.4 us after READY at ss_cold.
+     - serious
+     - Not run yet. The HP switch-on stays on the pending list as switch_on_settling.
+     - not run yet
+   * - V12
+     - A clamp on the off cell's inner node, which rests at up to 1.39 V on its bleed, would be counted as Iq by the probe but never by the replica.
+     - serious
+     - The clamp's idle gate level keeps it off at every operating point, the off cell's included. At RF idle the largest clamp current is 1.7 uA a side (stress, ss_hot, LP mode), and cal ends on the codes and currents it gave without the clamp at tt, ff_cold and ss_cold, with each off cell drawing 8 to 22 uA, nearly all of it its bleeds, and the clamps at most 1.3 uA.
+     - cal at ff_cold and ss_cold prints each off cell's current and each clamp's current at the end of each search; stress prints the clamps' current at RF idle in both modes
+   * - V13
+     - The centre tap is VPA, so a 2f capacitor there resonates with the bond wire near the carrier, and plain decoupling on the same node undoes the termination.
+     - serious
+     - The trap, a 40 ohm rsil resistor in series with 60 pF of MIM decoupling, and a 30 pH return are one network, with the resistor chosen between the drains' 2f impedance and the tank's peak (design notes, Centre tap and package line). The drains see 7.0 to 8.5 ohm in common mode at 3.6 GHz and the tap 5.0 to 6.2 ohm, and the tap's largest value from 0.1 to 6 GHz is 27 to 48 ohm (ctap at every corner, extracted core).
+     - ctap at every corner
+   * - V14
+     - The HP output carries a third harmonic of -19 dBc, and the datasheet states no harmonic.
+     - minor
+     - Not run yet.
+     - not run yet
+   * - V15
+     - With EN low the macro draws about 0.41 mW at tt, and the datasheet gives no shutdown figure.
+     - minor
+     - Not run yet.
+     - not run yet
+   * - V16
+     - The HP chain is not centred on its carrier.
+     - serious
+     - Not fixed. The new AC deck tap_z prints each tap pair's impedance at 1.6, 1.8 and 2.0 GHz: on the drawn core the HP drains see 43.3+j5.1 ohm at 1.8 GHz at tt, turning capacitive at 2.0 GHz, and a tap capacitor that helped the schematic core did not help the drawn core (design notes, Cells at ss_hot, second pass). hp_pae at 1.6 and 2.0 GHz was not run on the drawn core.
+     - tap_z at every corner
