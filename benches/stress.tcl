@@ -112,24 +112,11 @@ wrdata off.txt [join $vectors { }]
 close $channel
 
 # simulation
-set log [file join $rundir stress.log]
 foreach {state settings} $states {
     file delete -force [file join $rundir $state.txt]
 }
-set started [clock milliseconds]
-if {[catch {exec -ignorestderr sh -c "cd '$rundir' && ngspice -b stress.sp > stress.log 2>&1"} message]} {
-    fail "ngspice failed ($message), see $log"
-}
-puts "ngspice [expr {([clock milliseconds] - $started) / 1000}] s wall, log $log"
-
-set channel [open $log r]
-set text [read $channel]
-close $channel
-if {[catch {stress::log_codes $text {hp lp}} codes]} {
-    fail "$codes, see $log"
-}
-dict for {name code} $codes {
-    puts "trim: $name code $code"
+if {[catch {stress::simulate $rundir stress {hp lp}} codes]} {
+    fail $codes
 }
 
 # reduction

@@ -114,24 +114,11 @@ puts $channel ".endc\n.end"
 close $channel
 
 # simulation
-set log [file join $rundir stress_vswr.log]
 foreach name $files {
     file delete -force [file join $rundir $name]
 }
-set started [clock milliseconds]
-if {[catch {exec -ignorestderr sh -c "cd '$rundir' && ngspice -b stress_vswr.sp > stress_vswr.log 2>&1"} message]} {
-    fail "ngspice failed ($message), see $log"
-}
-puts "ngspice [expr {([clock milliseconds] - $started) / 1000}] s wall, log $log"
-
-set channel [open $log r]
-set text [read $channel]
-close $channel
-if {[catch {stress::log_codes $text {hp lp}} codes]} {
-    fail "$codes, see $log"
-}
-dict for {name code} $codes {
-    puts "trim: $name code $code"
+if {[catch {stress::simulate $rundir stress_vswr {hp lp}} codes]} {
+    fail $codes
 }
 
 # reduction

@@ -428,6 +428,8 @@ Each change below was preceded by a reading of the cell at its current peak at s
 
 With the e3ac0f4 cells the HP cell at ss_hot peaked at 53.6 mA a side with the drain at 1.05 V, 0.89 V across the cascode and 0.16 V on the common-source device, and the drain trough at 1.03 V (hp_pae, schematic, 9.46 dBm and 8.87%). The LP cell with +12 dBm available peaked at 31.4 mA with 1.14 V across the cascode, 0.11 V on the common-source device and its trough at 1.17 V (6.48 dBm), so it was short of current with drain headroom to spare.
 
+On the drawn core with the centre-tap network and the clamp the HP reading at ss_hot is much the same: the cell peaks at 54.6 mA with the drain at 0.98 V, 0.80 V across the cascode and 0.18 V on the common-source device, the trough is at 0.93 V, and the output is 10.17 dBm at 10.41% (hp_pae, extracted, signoff sim at ss_hot on 1c9b3ec). The cascode, with its gate at VPA (1.6 V) and its source near 0.18 V, is in saturation at the peak and carries no more, and the common-source device is in triode.
+
 HP attempts, each read against the one before it:
 
 .. list-table::

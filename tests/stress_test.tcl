@@ -276,6 +276,21 @@ fails "code at the top" {stress::log_codes "stress_code hp 63\n" hp} "*ended at 
 fails "code at zero" {stress::log_codes "stress_code lp 0\n" lp} "*ended at code 0*"
 fails "code missing" {stress::log_codes "stress_code hp 20\n" {hp lp}} "*no trim code for lp*"
 fails "code twice" {stress::log_codes "stress_code hp 20\nstress_code hp 21\n" hp} "*reported twice*"
+
+# a deck run by a stand-in ngspice on the path
+set stand_in [file join [pwd] build tests stress_simulate]
+file delete -force $stand_in
+file mkdir [file join $stand_in bin]
+set script [file join $stand_in bin ngspice]
+set channel [open $script w]
+puts $channel "#!/bin/sh\ncase \"\$2\" in good.sp) printf 'stress_code hp 28\\nstress_code lp 32\\n' ;; *) exit 3 ;; esac"
+close $channel
+file attributes $script -permissions 0755
+set saved_path $env(PATH)
+set env(PATH) "[file join $stand_in bin]:$saved_path"
+check "deck run, codes read" [expr {[stress::simulate $stand_in good {hp lp}] eq {hp 28 lp 32}}]
+fails "ngspice exit status" {stress::simulate $stand_in bad {hp lp}} "*ngspice failed*bad.log*"
+set env(PATH) $saved_path
 fails "simulator error" {
     stress::log_codes "stress_code hp 20\nError: timestep too small\n" hp
 } "*ngspice: Error: timestep too small*"

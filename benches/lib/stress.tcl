@@ -808,3 +808,24 @@ proc stress::column_mean {table name start} {
     }
     return [expr {$sum / $count}]
 }
+
+# run one deck in its folder, then read the trim codes of the given modes from its log
+proc stress::simulate {rundir name modes} {
+    set log [file join $rundir $name.log]
+    set started [clock milliseconds]
+    if {[catch {exec -ignorestderr sh -c "cd '$rundir' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
+        error "stress: ngspice failed ($message), see $log"
+    }
+    puts "ngspice [expr {([clock milliseconds] - $started) / 1000}] s wall, log $log"
+
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[catch {log_codes $text $modes} codes]} {
+        error "stress: $codes, see $log"
+    }
+    dict for {mode code} $codes {
+        puts "trim: $mode code $code"
+    }
+    return $codes
+}
