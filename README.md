@@ -39,6 +39,8 @@ jactap is not signed off: the last line of its sign-off run is `SIGNOFF OPEN`, b
 
 The PA core is drawn in Magic Tcl (layout/pa_core.tcl) and has its own configuration, signoff/pa_core.toml, with DRC, LVS, extraction, the replica-ratio row and a planted layout fault. Magic extracts one device per finger, 2926 in all, so `make reduced` folds the fingers of each parallel bank into as many multi-finger kit devices as the schematic has instances on the same nets, keeping every wiring capacitor (63 devices, 140 capacitors, 7.49 pF), because the kit draws mismatch once per instance. Both configurations simulate that reduced extraction as the core.
 
+The inner-node clamp is drawn in the same way (layout/inner_clamp.tcl) and is the second cell of signoff/pa_core.toml, with DRC and LVS only. Magic writes its rhigh resistors without the nSD and EXTBlock layers, so `make layout` adds them to the GDS (layout/implants.tcl), and the clamp is checked from that GDS. The kit limits one MIM to 5625 um2, so each hold capacitor is drawn as four equal plates in parallel, which LVS compares by total area. The macro benches still simulate the clamp from its schematic with estimated wire loads.
+
 ## Commands
 
 Set-up on a fresh machine needs nothing beyond the tools below. Run the whole-circuit bench at typical (the macro from EN, both calibrations by the logic, then an HP burst):
@@ -75,7 +77,7 @@ Each figure is the time of one run of the bench in the CI run of e975fea (41 min
 | flow | 3.3 min | the stock OpenROAD flow on the calibration logic |
 | iq_temp | 1.4 min (`signoff sim`) | trims at 27 C, then the held currents at three temperatures (not run by CI) |
 | lp_sweep | 10.8 min (`signoff sim`) | LP trim, then a stepped input ramp (not run by CI) |
-| pa_core configuration | 3.3 min, beside jactap | DRC, LVS, extraction, the core ratio row at four corners, the layout fault |
+| pa_core configuration | 3.3 min, beside jactap | DRC, LVS and extraction of the core and the clamp, the core ratio row at four corners, the layout fault |
 
 ## Planted faults
 
