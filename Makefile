@@ -39,10 +39,10 @@ build/reduced/pa_core.spice: build/layout/pa_core.gds build/xschem/pa_core.spice
 	@test -s build/reduced/magic.spice || { echo "magic extracted nothing, see build/reduced/extract.log"; exit 1; }
 	tclsh layout/reduce.tcl build/reduced/magic.spice build/xschem/pa_core.spice $@
 
-plots: doc/pa_core_layout.png
+plots: doc/pa_core_layout.png doc/inner_clamp_layout.png
 
-doc/pa_core_layout.png: build/layout/pa_core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py build/layout/pa_core.gds $@
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/$*.gds $@
 
 # datasheet plots from whatever signoff sim runs are in build/signoff; the PNGs are committed
 datasheet-plots:

@@ -178,3 +178,7 @@ The model bench (model/run.tcl) trims each mode at the corner, simulates the HP 
 ![Layout of the PA core](pa_core_layout.png)
 
 The PA core (both cascode cells, their replicas, the gate-disable and hold switches) is drawn in Magic Tcl by layout/pa_core.tcl as one row of 1619 x 63 um. Each cell's common-source units and its replica's are interleaved about a common centroid between dummies, inside guard rings, with source and drain metal sized for 140 mA peaks a side. Its own configuration (signoff/pa_core.toml) gives zero DRC errors and an LVS match of 62 devices, and the HP replica's current ratio to its cell is within 0.99% (tt), 1.21% (ss_hot), 1.22% (ss_cold) and 0.78% (ff_cold) of its design value against 3% (core_ratio on the extracted core, CI run). The macro's benches simulate the core from a reduced extraction: Magic's one device per finger (2926 in all) is folded into as many multi-finger kit devices as the schematic has instances on the same nets, with every wiring capacitor kept (63 devices, 140 capacitors, 7.49 pF).
+
+![Layout of the inner-node clamp](inner_clamp_layout.png)
+
+The inner-node clamp is drawn in the same way by layout/inner_clamp.tcl, 486 x 218 um, one column for each inner node in the order HP_P, HP_N, LP_P, LP_N, so that the two clamps of each cell are drawn alike and side by side. The size is set by the gate hold capacitors, each drawn as four MIM plates in parallel because the kit limits one MIM to 5625 um2. It gives zero DRC errors and an LVS match of 28 devices in the same configuration (signoff run of signoff/pa_core.toml on a4073dc). The macro's benches simulate the clamp from its schematic with estimated wire loads of 1.5 ohm and 50 fF a node, not from its extraction.
