@@ -29,15 +29,15 @@ build/layout/%.gds: layout/%.tcl layout/implants.tcl
 	@test -s build/layout/$*.mag || { echo "magic wrote no layout, see build/layout/$*.log"; exit 1; }
 	tclsh layout/implants.tcl $@
 
-reduced: build/reduced/pa_core.spice
+reduced: build/reduced/pa_core.spice build/reduced/inner_clamp.spice
 
-# the extracted core that the benches simulate, one multi-finger device per schematic instance
-build/reduced/pa_core.spice: build/layout/pa_core.gds build/xschem/pa_core.spice layout/extract.tcl layout/reduce.tcl
+# the extracted cells that the benches simulate, one multi-finger device per schematic instance
+build/reduced/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl layout/reduce.tcl
 	@mkdir -p build/reduced
-	rm -f build/reduced/magic.spice
-	cd build/reduced && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
-	@test -s build/reduced/magic.spice || { echo "magic extracted nothing, see build/reduced/extract.log"; exit 1; }
-	tclsh layout/reduce.tcl build/reduced/magic.spice build/xschem/pa_core.spice $@
+	rm -f build/reduced/$*.magic.spice
+	cd build/reduced && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > $*.extract.log 2>&1
+	@test -s build/reduced/$*.magic.spice || { echo "magic extracted nothing, see build/reduced/$*.extract.log"; exit 1; }
+	tclsh layout/reduce.tcl build/reduced/$*.magic.spice build/xschem/$*.spice $@
 
 plots: doc/pa_core_layout.png doc/inner_clamp_layout.png
 
@@ -63,6 +63,7 @@ check:
 	tclsh tests/iq_probe_test.tcl
 	tclsh tests/cal_post_test.tcl
 	tclsh tests/settled_test.tcl
+	tclsh tests/reduce_test.tcl
 
 # the configurations run side by side (the core's own one needs a core or two for its DRC and LVS),
 # each into its log, printed whole once it has ended

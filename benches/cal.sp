@@ -64,6 +64,9 @@ let t3 = 24.6u
 let t4 = t3 + 0.2u
 meas tran iq_lp avg iq from=$&t3 to=$&t4
 meas tran p_lp avg prail from=$&t3 to=$&t4
+* shutdown: EN low from the start, the clock running and IREF applied; the rails' power only,
+* because the co-simulated logic draws none
+meas tran p_en_low avg prail from=20n to=180n
 echo "settled_window hp $&t1 $&t2"
 echo "settled_window lp $&t3 $&t4"
 
@@ -128,6 +131,7 @@ let iq_lp_err_pct = 100*(iq_lp/(4m*iref/50u) - 1)
 * the logic is a co-simulated model that draws no current, so an estimate of its power is added
 let logic_mw = 0.1
 let lp_idle_mw = p_lp*1e3 + logic_mw
+let en_low_mw = p_en_low*1e3
 echo "done_us = $&done_us"
 echo "code_hp = $&code_hp"
 echo "code_lp = $&code_lp"
@@ -137,6 +141,7 @@ echo "iq_lp_ma = $&iq_lp_ma"
 echo "iq_hp_err_pct = $&iq_hp_err_pct"
 echo "iq_lp_err_pct = $&iq_lp_err_pct"
 echo "lp_idle_mw = $&lp_idle_mw"
+echo "en_low_mw = $&en_low_mw"
 echo "off_lp_end_hp_search_ua = $&off_lp_search_ua"
 echo "off_hp_end_lp_search_ua = $&off_hp_search_ua"
 echo "clamp_hp_end_hp_search_ua = $&clamp_hp_hp_search_ua"

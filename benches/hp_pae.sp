@@ -94,6 +94,24 @@ meas tran h2c avg even_cos from=300n to=400n
 meas tran h2s avg even_sin from=300n to=400n
 let drain_h1_v = 2*sqrt(h1c^2 + h1s^2)
 let drain_even_h2_v = 2*sqrt(h2c^2 + h2s^2)
+
+* the output's second and third harmonics against its fundamental, over the same 180 cycles;
+* 20 ps steps give about nine points a cycle at 5.4 GHz, so they are read to about a dB
+let vout = v(rfout_p) - v(rfout_n)
+let out1c = vout*cos(2*pi*carrier*time)
+let out1s = vout*sin(2*pi*carrier*time)
+let out2c = vout*cos(4*pi*carrier*time)
+let out2s = vout*sin(4*pi*carrier*time)
+let out3c = vout*cos(6*pi*carrier*time)
+let out3s = vout*sin(6*pi*carrier*time)
+meas tran o1c avg out1c from=300n to=400n
+meas tran o1s avg out1s from=300n to=400n
+meas tran o2c avg out2c from=300n to=400n
+meas tran o2s avg out2s from=300n to=400n
+meas tran o3c avg out3c from=300n to=400n
+meas tran o3s avg out3s from=300n to=400n
+let out_h2_dbc = 10*log10((o2c^2 + o2s^2)/(o1c^2 + o1s^2))
+let out_h3_dbc = 10*log10((o3c^2 + o3s^2)/(o1c^2 + o1s^2))
 echo "pout_early_dbm = $&pout_early_dbm"
 echo "drain_trough_v = $&drain_trough_v"
 echo "cascode_drop_v = $&cascode_drop_v"
@@ -106,5 +124,7 @@ echo "peak_cascode_drop_v = $&peak_cascode_drop_v"
 echo "peak_cs_vds_v = $&inner_at_peak_v"
 echo "drain_h1_v = $&drain_h1_v"
 echo "drain_even_h2_v = $&drain_even_h2_v"
+echo "out_h2_dbc = $&out_h2_dbc"
+echo "out_h3_dbc = $&out_h3_dbc"
 .endc
 .end

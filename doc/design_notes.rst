@@ -419,7 +419,7 @@ The first cut (HP clamp 1600 um, detector 60 um, gate fed through 33 kohm) met 1
 
 (stress and hp_pae, extracted core, signoff sim on e3ac0f4 with the clamp added.) The 2400 um clamp was kept for its margin into a mismatched load. With it, stress gives 1.36 V at tt, 1.34 V at ss_hot (a driver device, the inner nodes 1.32 V), 1.47 V at ss_cold and 1.46 V at ff_cold (the off LP common-source device). With RF idle the largest clamp current is 1.7 uA a side (ss_hot, LP mode), against the 4 mA LP target. cal ends on the codes and currents it gave without the clamp: 32 and 37 with 15.92 and 4.03 mA at tt, 26 and 30 with 16.22 and 3.95 mA at ff_cold, and 34 and 40 with 15.88 and 4.09 mA at ss_cold. At the end of each search the off cell draws 15 to 16 uA at tt, 21 to 22 uA at ff_cold and 8 uA at ss_cold, nearly all of it its inner-node bleeds, and the clamps at most 1.3 uA.
 
-The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is drawn and matched (layout/inner_clamp.tcl, DRC and LVS in the core's configuration), but the benches still simulate its schematic, so its wire loads (1.5 ohm and 50 fF a node) are estimates.
+The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is drawn and matched (layout/inner_clamp.tcl, DRC and LVS in the core's configuration), and the benches simulate its reduced extraction; only the strap from the core's edge to the clamp, which is not drawn, stays an estimate of 1.5 ohm and 50 fF a node. Magic extracts each rhigh body as a node of its own that no device touches, which left the operating point of cal singular at ff_cold (timestep too small), so layout/reduce.tcl drops the 55 capacitors of those nodes (83 fF), whose capacitance the kit's resistor model already carries. With the extracted clamp, cal gives the same codes and currents at ff_cold and ss_cold as with its schematic, and lp_pae at tt gives 9.98% against 10.13% (signoff sim at each corner, extracted core and clamp). The clamps of the off HP cell draw 3.7 uA a side at tt in the LP idle state that follows the LP burst, against 0.8 uA with the schematic clamp (stress at tt); the cause of the difference was not traced, and it is 0.1% of the LP target.
 
 Cells at ss_hot, second pass
 ----------------------------

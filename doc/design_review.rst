@@ -274,7 +274,7 @@ The schematic at every corner and the drawn core were read as netlists and wavef
    * - V8
      - At 2.0 V and +6 dBm the on cell's inner node rises towards the cascode gate while its common-source device is off.
      - serious
-     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.36 V at tt, 1.34 V at ss_hot, 1.47 V at ss_cold and 1.46 V at ff_cold, with no loss of HP output at tt (design notes, Inner-node clamp). The clamp is not drawn yet (pending list, clamp_layout).
+     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.36 V at tt, 1.34 V at ss_hot, 1.47 V at ss_cold and 1.46 V at ff_cold, with no loss of HP output at tt (design notes, Inner-node clamp). The clamp is drawn (layout/inner_clamp.tcl, DRC and LVS clean) and the benches simulate its reduced extraction; the strap from the core to the clamp is not drawn and stays an estimate (pending list, clamp_layout).
      - stress prints inner_peak_v and each clamp's current in every state at every corner
    * - V9
      - Into a 2:1 VSWR at tt the worst sg13_lv peak rises above its 50 ohm value, and the off LP common-source device leaves its rating.

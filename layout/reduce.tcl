@@ -4,6 +4,8 @@
 # Fingers in parallel (same model, length, gate, body, and drain and source in either order) are dealt
 # round robin to as many instances as the schematic has on those nets. The kit draws mismatch once per
 # instance, so a bank of matched units keeps its count, and its statistics, in the extracted core.
+# A bank on a net that only the layout names (an unlabelled internal node) is one device, turned so
+# that its drain is the first of its two nets in sort order. Resistors and capacitors are kept as drawn.
 
 lassign $argv extracted_path schematic_path output_path
 
@@ -52,6 +54,7 @@ set subcircuit {}
 foreach card [read_cards $schematic_path] {
     if {[string match .subckt* $card]} {set subcircuit [regexp -all -inline {\S+} $card]}
     if {![string match {[Xx]*} $card]} continue
+    if {![string match sg13_*mos [lindex [regexp -all -inline {\S+} $card] 5]]} continue
     lassign [device $card] nets model params
     lassign $nets drain gate source body
     set key [bank_key $model [dict get $params l] $gate $body $drain $source]
@@ -62,6 +65,7 @@ foreach card [read_cards $schematic_path] {
 # fingers per bank, turned so that the drain is the schematic's
 set header {}
 set capacitors {}
+set passives {}
 set fingers [dict create]
 set finger_count 0
 set capacitance 0.0
@@ -73,10 +77,20 @@ foreach card [read_cards $extracted_path] {
             set capacitance [expr {$capacitance + [si [lindex $card 3]]}]
         }
         X* {
+            set words [regexp -all -inline {\S+} $card]
+            if {![string match sg13_*mos [lindex $words 5]]} {
+                lappend passives [lrange $words 1 end]
+                continue
+            }
             lassign [device $card] nets model params
             lassign $nets drain gate source body
             set key [bank_key $model [dict get $params l] $gate $body $drain $source]
-            if {[info exists drains($key)] && $drains($key) ne $drain} {
+            if {[info exists drains($key)]} {
+                set turn [expr {$drains($key) ne $drain}]
+            } else {
+                set turn [expr {[string compare $drain $source] > 0}]
+            }
+            if {$turn} {
                 lassign [list $source $drain] drain source
                 foreach {a b} {ad as pd ps} {
                     set swap [dict get $params $a]
@@ -100,6 +114,24 @@ if {[lrange [regexp -all -inline {\S+} $header] 2 end] ne [lrange $subcircuit 2 
     error "ports of $extracted_path differ from the schematic's: $header"
 }
 set header [join $subcircuit]
+
+# the nets that a port, a transistor or a drawn resistor or capacitor touches
+foreach net [lrange $header 2 end] {set terminal($net) 1}
+foreach key [dict keys $fingers] {
+    foreach finger [dict get $fingers $key] {
+        lassign $finger drain source
+        set terminal($drain) 1
+        set terminal($source) 1
+    }
+    lassign $key model length gate body
+    set terminal($gate) 1
+    set terminal($body) 1
+}
+foreach passive $passives {
+    foreach word [lrange $passive 0 end] {
+        if {[string first = $word] < 0} {set terminal($word) 1}
+    }
+}
 
 # one kit device per instance, fingers dealt round robin
 set out [open $output_path w]
@@ -133,8 +165,18 @@ foreach key [lsort [dict keys $fingers]] {
 # order moved the model's P1dB by 0.01 dB through the solver's pivoting; sorted by their nets and
 # renumbered, they come out the same from every build
 set keyed {}
+set body_caps 0
+set body_capacitance 0.0
 foreach card $capacitors {
     lassign $card name a b value
+    # Magic extracts each resistor's body as a conductor of its own (xres) that no device or port
+    # touches; the kit's resistor model carries that capacitance, and a floating node leaves the
+    # operating point singular, so the capacitors of such nodes are dropped and counted
+    if {!([info exists terminal($a)] && [info exists terminal($b)])} {
+        incr body_caps
+        set body_capacitance [expr {$body_capacitance + [si $value]}]
+        continue
+    }
     lappend keyed [list [lsort [list $a $b]] $value]
 }
 set number 0
@@ -143,8 +185,15 @@ foreach entry [lsort -index 0 $keyed] {
     puts $out "C$number [lindex $nets 0] [lindex $nets 1] $value"
     incr number
 }
+# drawn resistors and MIM plates, in a fixed order for the same reason
+set number 0
+foreach passive [lsort $passives] {
+    puts $out "XP$number [join $passive]"
+    incr number
+}
 puts $out ".ends"
 close $out
 
-puts [format "%s: %d fingers into %d devices, %d capacitors, %.1f fF" \
-    $output_path $finger_count $index [llength $capacitors] [expr {$capacitance * 1e15}]]
+puts [format "%s: %d fingers into %d devices, %d resistors and MIM plates, %d capacitors, %.1f fF, and %d capacitors of resistor bodies dropped, %.1f fF" \
+    $output_path $finger_count $index [llength $passives] [expr {[llength $capacitors] - $body_caps}] \
+    [expr {($capacitance - $body_capacitance) * 1e15}] $body_caps [expr {$body_capacitance * 1e15}]]

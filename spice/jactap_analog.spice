@@ -22,7 +22,8 @@ xfeed VPA VSS hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vc
 
 * inner-node clamps beside the core
 * Each wire load is a 150 um Metal3 strap 10 um wide from the core edge to the clamp
-* (1.3 ohm, 18 fF of area and about 30 fF of fringe), taken as 1.5 ohm and 50 fF.
+* (1.3 ohm, 18 fF of area and about 30 fF of fringe), taken as 1.5 ohm and 50 fF; the strap
+* is not drawn, and the clamp's own wiring comes with its extraction.
 RWCL1 xhp_p clamp_hp_p 1.5
 RWCL2 xhp_n clamp_hp_n 1.5
 RWCL3 xlp_p clamp_lp_p 1.5

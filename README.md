@@ -39,7 +39,7 @@ jactap is not signed off: the last line of its sign-off run is `SIGNOFF OPEN`, b
 
 The PA core is drawn in Magic Tcl (layout/pa_core.tcl) and has its own configuration, signoff/pa_core.toml, with DRC, LVS, extraction, the replica-ratio row and a planted layout fault. Magic extracts one device per finger, 2926 in all, so `make reduced` folds the fingers of each parallel bank into as many multi-finger kit devices as the schematic has instances on the same nets, keeping every wiring capacitor (63 devices, 140 capacitors, 7.49 pF), because the kit draws mismatch once per instance. Both configurations simulate that reduced extraction as the core.
 
-The inner-node clamp is drawn in the same way (layout/inner_clamp.tcl) and is the second cell of signoff/pa_core.toml, with DRC and LVS only. Magic writes its rhigh resistors without the nSD and EXTBlock layers, so `make layout` adds them to the GDS (layout/implants.tcl), and the clamp is checked from that GDS. The kit limits one MIM to 5625 um2, so each hold capacitor is drawn as four equal plates in parallel, which LVS compares by total area. The macro benches still simulate the clamp from its schematic with estimated wire loads.
+The inner-node clamp is drawn in the same way (layout/inner_clamp.tcl) and is the second cell of signoff/pa_core.toml. Magic writes its rhigh resistors without the nSD and EXTBlock layers, so `make layout` adds them to the GDS (layout/implants.tcl), and the clamp is checked from that GDS. The kit limits one MIM to 5625 um2, so each hold capacitor is drawn as four equal plates in parallel, which LVS compares by total area. `make reduced` folds the clamp's extraction in the same way (714 fingers into 10 devices, its 15 resistors and 16 MIM plates kept as drawn, 3.25 pF of wiring), and both configurations simulate it as the clamp. Magic extracts each resistor's body as a conductor that nothing else touches; the kit's resistor model already carries that capacitance, and a floating node leaves the operating point singular, so layout/reduce.tcl drops those 55 capacitors (83 fF) and says so. The route from the core's edge to the clamp is not drawn, and the macro netlist keeps an estimate of it, 1.5 ohm and 50 fF a node.
 
 ## Commands
 

@@ -181,4 +181,4 @@ The PA core (both cascode cells, their replicas, the gate-disable and hold switc
 
 ![Layout of the inner-node clamp](inner_clamp_layout.png)
 
-The inner-node clamp is drawn in the same way by layout/inner_clamp.tcl, 486 x 218 um, one column for each inner node in the order HP_P, HP_N, LP_P, LP_N, so that the two clamps of each cell are drawn alike and side by side. The size is set by the gate hold capacitors, each drawn as four MIM plates in parallel because the kit limits one MIM to 5625 um2. It gives zero DRC errors and an LVS match of 28 devices in the same configuration (signoff run of signoff/pa_core.toml on a4073dc). The macro's benches simulate the clamp from its schematic with estimated wire loads of 1.5 ohm and 50 fF a node, not from its extraction.
+The inner-node clamp is drawn in the same way by layout/inner_clamp.tcl, 486 x 218 um, one column for each inner node in the order HP_P, HP_N, LP_P, LP_N, so that the two clamps of each cell are drawn alike and side by side. The size is set by the gate hold capacitors, each drawn as four MIM plates in parallel because the kit limits one MIM to 5625 um2. It gives zero DRC errors and an LVS match of 29 devices in the same configuration (signoff run of signoff/pa_core.toml on 100c7c6 with the extraction added). The macro's benches simulate the clamp from its reduced extraction (10 folded transistors, its resistors and MIM plates, 3.25 pF of wiring); the strap from the core's edge to the clamp is not drawn, and the macro netlist carries an estimate of it, 1.5 ohm and 50 fF a node.
