@@ -21,7 +21,7 @@ set recovery [dict create hp 120e-9 lp {} reference 250e-9]
 # steps in dBm available, closest around compression
 set hp_pins {-12 -8 -5 -3 -1 0 1 2 4}
 set lp_pins {-6 -2 1 3 4 6}
-set reference_pins {-12 -8 -5 -3 -1 0 1 2 3}
+set reference_pins {-12 -8 -5 -3 -1 0 1 2 3 4}
 
 proc setting {name} {
     global env

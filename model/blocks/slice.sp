@@ -24,6 +24,17 @@ xfeed vpa 0 hpin_p hpin_n lpin_p lpin_n vb_hp vb_lp ghp_p ghp_n glp_p glp_n vcg
 + xhp_p xhp_n xlp_p xlp_n vcgrhp vcgrlp xrhp xrlp 0 0 pa_feed
 xtransformer rfout_p rfout_n tap_hp_p tap_hp_n tap_lp_p tap_lp_n vpa 0 autotransformer
 
+* the inner-node clamps behind their straps, as in the macro netlist
+RWCL1 xhp_p clamp_hp_p 1.5
+RWCL2 xhp_n clamp_hp_n 1.5
+RWCL3 xlp_p clamp_lp_p 1.5
+RWCL4 xlp_n clamp_lp_n 1.5
+CWCL1 clamp_hp_p 0 50f
+CWCL2 clamp_hp_n 0 50f
+CWCL3 clamp_lp_p 0 50f
+CWCL4 clamp_lp_n 0 50f
+xclamp clamp_hp_p clamp_hp_n clamp_lp_p clamp_lp_n hp_on lp_on v12 0 inner_clamp
+
 * open-circuit amplitude a side from the stepped envelope
 xsource envelope rfin_p rfin_n rf_source frf={frf}
 RL rfout_p rfout_n 50
