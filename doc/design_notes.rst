@@ -303,6 +303,8 @@ The CI run of e975fea on a clean clone took 41 minutes (exit 0, jactap SIGNOFF O
 - lp_pae: a pass below 10 dBm whose slope is under 0.3 dB a dB sends the next pass to the top of the range, so at ss_cold the search took 4 passes against 8 (signoff sim starting at 2 dBm available); it now starts at 4 dBm, near the answer at tt (4.23 dBm), and took 3 passes at every corner but ff_cold (4) in the CI run, 8 to 11.5 minutes a run under the run's load.
 - The extracted capacitors of the core are sorted by their nets: Magic's order changed between builds and moved the model's P1dB by 0.01 dB.
 
+The CI run of 583ce6d on a clean clone took 21 minutes on 8 cores (exit 0, jactap SIGNOFF OPEN with 20 of 24 specification items, faults 3 of 3, pa_core SIGNOFF PASS): 16.6 minutes of specification runs and 4.1 of planted faults. The specification runs took 118 core-minutes in all, read from their run folders, of which the chip bench took 30 (5.7 to 9.2 minutes a corner) and the 24 cal runs 32. The step control of the benches is as it was for e975fea, and each bench took about half its time there, which points to the machine, which was not the same one; on 2 cores the same work would take about an hour. The first CI run of that change, on 9c21b9d, stopped on the model bench (section Model blocks without the clamp).
+
 What sets the 41 minutes now: the chip bench (12.6 to 18.6 minutes a corner, section Step control in the co-simulated benches), 24 cal runs of about 2.8 minutes, lp_pae at 8 to 11.5 minutes a corner, and the model at tt, whose transistor reference (about 7 minutes) sets the fault phase. The rows are run in the order of the locked limits, so the sweep, the stress runs and the flow come last.
 
 Step control in the co-simulated benches
@@ -419,7 +421,7 @@ The first cut (HP clamp 1600 um, detector 60 um, gate fed through 33 kohm) met 1
 
 (stress and hp_pae, extracted core, signoff sim on e3ac0f4 with the clamp added.) The 2400 um clamp was kept for its margin into a mismatched load. With it, stress gives 1.36 V at tt, 1.34 V at ss_hot (a driver device, the inner nodes 1.32 V), 1.47 V at ss_cold and 1.46 V at ff_cold (the off LP common-source device). With RF idle the largest clamp current is 1.7 uA a side (ss_hot, LP mode), against the 4 mA LP target. cal ends on the codes and currents it gave without the clamp: 32 and 37 with 15.92 and 4.03 mA at tt, 26 and 30 with 16.22 and 3.95 mA at ff_cold, and 34 and 40 with 15.88 and 4.09 mA at ss_cold. At the end of each search the off cell draws 15 to 16 uA at tt, 21 to 22 uA at ff_cold and 8 uA at ss_cold, nearly all of it its inner-node bleeds, and the clamps at most 1.3 uA.
 
-The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is drawn and matched (layout/inner_clamp.tcl, DRC and LVS in the core's configuration), and the benches simulate its reduced extraction; only the strap from the core's edge to the clamp, which is not drawn, stays an estimate of 1.5 ohm and 50 fF a node. Magic extracts each rhigh body as a node of its own that no device touches, which left the operating point of cal singular at ff_cold (timestep too small), so layout/reduce.tcl drops the 55 capacitors of those nodes (83 fF), whose capacitance the kit's resistor model already carries. With the extracted clamp, cal gives the same codes and currents at every corner as with its schematic, stress_lv stays met at every corner (1.35 V tt, 1.34 V ss_hot, 1.45 V ss_cold, 1.44 V ff_cold) and the largest clamp current at RF idle is 1.7 uA (ss_hot), as before; lp_pae at tt gives 9.98% against 10.13% (CI_RUN_CLAMP).
+The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is drawn and matched (layout/inner_clamp.tcl, DRC and LVS in the core's configuration), and the benches simulate its reduced extraction; only the strap from the core's edge to the clamp, which is not drawn, stays an estimate of 1.5 ohm and 50 fF a node. Magic extracts each rhigh body as a node of its own that no device touches, which left the operating point of cal singular at ff_cold (timestep too small), so layout/reduce.tcl drops the 55 capacitors of those nodes (83 fF), whose capacitance the kit's resistor model already carries. With the extracted clamp, cal gives the same codes and currents at every corner as with its schematic, stress_lv stays met at every corner (1.35 V tt, 1.34 V ss_hot, 1.45 V ss_cold, 1.44 V ff_cold) and the largest clamp current at RF idle is 1.7 uA (ss_hot), as before; lp_pae at tt gives 9.98% against 10.13% (CI run of 583ce6d, extracted core and clamp).
 
 Cells at ss_hot, second pass
 ----------------------------

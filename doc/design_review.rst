@@ -225,7 +225,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
 Review of the corners and the drawn core
 ----------------------------------------
 
-The schematic at every corner and the drawn core were read as netlists and waveforms, with the HP chain simulated at tt and ss_hot around the drains, inner nodes, cascode gate and centre tap, the winding's common-mode impedance run in AC, and the cells at ss_hot taken apart by variants that each change one thing. A later reading of the changed plan added V12 and V13. Findings V5, V6, V7, V10, V11, V14 and V15 belong to the efficiency and mode-change work that follows, and their runs have not been made yet.
+The schematic at every corner and the drawn core were read as netlists and waveforms, with the HP chain simulated at tt and ss_hot around the drains, inner nodes, cascode gate and centre tap, the winding's common-mode impedance run in AC, and the cells at ss_hot taken apart by variants that each change one thing. A later reading of the changed plan added V12 and V13. Findings V5, V6, V7, V10 and V11 belong to the efficiency and mode-change work that follows, and their runs have not been made yet; V14 and V15 are now measured and stated, and V16 is measured but not fixed.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ The schematic at every corner and the drawn core were read as netlists and wavef
    * - V6
      - The HP slice takes 49 of 133 mW at tt.
      - serious
-     - Not run yet. The slice still takes 49.3 mW at tt (hp_pae, extracted core).
+     - Not run yet. The slice still takes 49.2 mW at tt (hp_pae, extracted core and clamp, CI run of 583ce6d).
      - not run yet
    * - V7
      - The drawn core is one row 1619 um long whose buses carry 140 mA peaks, and neither bus resistance nor loop inductance is in any simulation.
@@ -274,12 +274,12 @@ The schematic at every corner and the drawn core were read as netlists and wavef
    * - V8
      - At 2.0 V and +6 dBm the on cell's inner node rises towards the cascode gate while its common-source device is off.
      - serious
-     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.36 V at tt, 1.34 V at ss_hot, 1.47 V at ss_cold and 1.46 V at ff_cold, with no loss of HP output at tt (design notes, Inner-node clamp). The clamp is drawn (layout/inner_clamp.tcl, DRC and LVS clean) and the benches simulate its reduced extraction; the strap from the core to the clamp is not drawn and stays an estimate (pending list, clamp_layout).
+     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.35 V at tt, 1.34 V at ss_hot, 1.45 V at ss_cold and 1.44 V at ff_cold with the drawn clamp (CI run of 583ce6d, extracted core and clamp), against 1.36, 1.34, 1.47 and 1.46 V with its schematic, and the chip bench's HP output at tt 14.49 dBm against 14.53 dBm without the clamp (design notes, Inner-node clamp). The clamp is drawn (layout/inner_clamp.tcl, DRC and LVS clean) and the benches simulate its reduced extraction; the strap from the core to the clamp is not drawn and stays an estimate (pending list, clamp_layout).
      - stress prints inner_peak_v and each clamp's current in every state at every corner
    * - V9
      - Into a 2:1 VSWR at tt the worst sg13_lv peak rises above its 50 ohm value, and the off LP common-source device leaves its rating.
      - serious
-     - benches/stress_vswr.tcl drives both cells at +6 dBm into 100, 25, 40+j30 and 40-j30 ohm at tt, 2.0 V and 1.32 V. With the clamp the worst sg13_lv peak is 1.44 V (HP common-source device, 40+j30 ohm), the off common-source device reaches 1.38 V and the worst sg13_hv 2.46 V (HP cascode, 100 ohm), against 1.98, 1.53 and 2.45 V without it (signoff sim at tt, extracted core). No row of the specification judges the bench, and it does not look for oscillation.
+     - benches/stress_vswr.tcl drives both cells at +6 dBm into 100, 25, 40+j30 and 40-j30 ohm at tt, 2.0 V and 1.32 V. With the drawn clamp the worst sg13_lv peak is 1.41 V (HP common-source device, HP mode into 40+j30 ohm, reflection phase 90 deg), the off common-source device reaches 1.37 V (HP, LP mode into 40+j30 ohm) and the worst sg13_hv 2.46 V (HP cascode, 100 ohm) (`signoff sim` at tt on 583ce6d, extracted core and clamp), against 1.44, 1.38 and 2.46 V with the clamp's schematic and 1.98, 1.53 and 2.45 V without a clamp. No row of the specification judges the bench, and it does not look for oscillation.
      - stress_vswr at tt prints the worst device and phase of each class
    * - V10
      - A change of MODE under drive puts sg13_lv devices over 1.5 V while it settles, and the LP output overshoots.
@@ -294,25 +294,25 @@ The schematic at every corner and the drawn core were read as netlists and wavef
    * - V12
      - A clamp on the off cell's inner node, which rests at up to 1.39 V on its bleed, would be counted as Iq by the probe but never by the replica.
      - serious
-     - The clamp's idle gate level keeps it off at every operating point, the off cell's included. At RF idle the largest clamp current is 1.7 uA a side (stress, ss_hot, LP mode), and cal ends on the codes and currents it gave without the clamp at tt, ff_cold and ss_cold, with each off cell drawing 8 to 22 uA, nearly all of it its bleeds, and the clamps at most 1.3 uA.
+     - The clamp's idle gate level keeps it off at every operating point, the off cell's included. At RF idle the largest clamp current is 1.7 uA a side (stress, ss_hot, LP mode), and cal ends on the codes and currents it gave without the clamp at every corner, with each off cell drawing 8 to 22 uA, nearly all of it its bleeds, and the clamps at most 1.3 uA (CI run of 583ce6d, drawn clamp).
      - cal at ff_cold and ss_cold prints each off cell's current and each clamp's current at the end of each search; stress prints the clamps' current at RF idle in both modes
    * - V13
      - The centre tap is VPA, so a 2f capacitor there resonates with the bond wire near the carrier, and plain decoupling on the same node undoes the termination.
      - serious
-     - The trap, a 40 ohm rsil resistor in series with 60 pF of MIM decoupling, and a 30 pH return are one network, with the resistor chosen between the drains' 2f impedance and the tank's peak (design notes, Centre tap and package line). The drains see 7.0 to 8.5 ohm in common mode at 3.6 GHz and the tap 5.0 to 6.2 ohm, and the tap's largest value from 0.1 to 6 GHz is 27 to 48 ohm (ctap at every corner, extracted core).
+     - The trap, a 40 ohm rsil resistor in series with 60 pF of MIM decoupling, and a 30 pH return are one network, with the resistor chosen between the drains' 2f impedance and the tank's peak (design notes, Centre tap and package line). The drains see 6.9 to 8.5 ohm in common mode at 3.6 GHz and the tap 5.0 to 6.2 ohm, and the tap's largest value from 0.1 to 6 GHz is 27 to 48 ohm (ctap, `signoff sim` at every corner on 583ce6d, extracted core and clamp).
      - ctap at every corner
    * - V14
      - The HP output carries a third harmonic of -19 dBc, and the datasheet states no harmonic.
      - minor
-     - Not run yet.
-     - not run yet
+     - hp_pae prints the output's second and third harmonics against its fundamental over 180 cycles at 0 dBm available: -39.1 and -37.4 dBc at tt, -39.1 and -33.9 dBc at ss_hot, -39.2 and -31.3 dBc at ss_cold, -42.6 and -28.3 dBc at ff_cold (CI run of 583ce6d, extracted core and clamp). ngspice's fourier over the last cycle of the same deck at tt gave -39.2 and -36.1 dBc. The datasheet states them. The -19 dBc of the finding was not reproduced, and no filter was added.
+     - hp_pae prints out_h2_dbc and out_h3_dbc at every corner
    * - V15
      - With EN low the macro draws about 0.41 mW at tt, and the datasheet gives no shutdown figure.
      - minor
-     - Not run yet.
-     - not run yet
+     - cal prints the rails' power with EN low, the clock running and IREF applied, before EN rises: 0.42 mW at tt, 0.35 mW at ss_hot, 0.32 mW at ss_cold and 0.52 mW at ff_cold (CI run of 583ce6d), and the datasheet states it. It was not broken down by block or reduced.
+     - cal prints en_low_mw at every corner
    * - V16
      - The HP chain is not centred on its carrier.
      - serious
-     - Not fixed. The new AC deck tap_z prints each tap pair's impedance at 1.6, 1.8 and 2.0 GHz: on the drawn core the HP drains see 43.3+j5.1 ohm at 1.8 GHz at tt, turning capacitive at 2.0 GHz, and a tap capacitor that helped the schematic core did not help the drawn core (design notes, Cells at ss_hot, second pass). hp_pae at 1.6 and 2.0 GHz was not run on the drawn core.
+     - Not fixed. The new AC deck tap_z prints each tap pair's impedance at 1.6, 1.8 and 2.0 GHz: on the drawn core with the drawn clamp the HP drains see 43.5+j3.2 ohm at 1.8 GHz at tt and resonate at 1.92 GHz (1.89 to 1.95 GHz over the corners), the LP drains 45.3+j8.0 ohm, resonating at 2.14 GHz (tap_z, `signoff sim` at each corner on 583ce6d), and a tap capacitor that helped the schematic core did not help the drawn core (design notes, Cells at ss_hot, second pass). hp_pae at 1.6 and 2.0 GHz was not run on the drawn core.
      - tap_z at every corner

@@ -79,36 +79,49 @@ The logic testbench runs each of these conditions as its own case (35 cases, log
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit e975fea (the CI run), with the drawn PA core simulated from its extraction and the other blocks from their schematics, unless the last column names another run. The corners are tt (1.8 V, 1.2 V, 27 C), ss_hot (1.6 V, 1.08 V, 105 C, worst-case passives), ss_cold (1.6 V, 1.08 V, -40 C, worst-case passives) and ff_cold (2.0 V, 1.32 V, -40 C, best-case passives). Device stress is judged at 2.0 V and 1.32 V at every corner. HP output and efficiency are the values after the gate bias has recovered from the start of the burst. A figure in bold misses its limit, and every such row stands on the pending list (signoff/pending).
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 583ce6d (the CI run), with the drawn PA core and the drawn inner-node clamp simulated from their extractions and the other blocks from their schematics, unless the last column names another run. The corners are tt (1.8 V, 1.2 V, 27 C), ss_hot (1.6 V, 1.08 V, 105 C, worst-case passives), ss_cold (1.6 V, 1.08 V, -40 C, worst-case passives) and ff_cold (2.0 V, 1.32 V, -40 C, best-case passives). Device stress is judged at 2.0 V and 1.32 V at every corner. HP output and efficiency are the values after the gate bias has recovered from the start of the burst. A figure in bold misses its limit, and every such row stands on the pending list (signoff/pending).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, view |
 |---|---|---|---|---|---|---|
-| HP output at 0 dBm available, whole macro from EN (main, main_tt) | 14 dBm min | 14.18 dBm | **9.99 dBm** | **13.42 dBm** | 16.67 dBm | chip, extracted core, logic co-simulated |
-| HP output at 0 dBm available | | 14.16 dBm | 10.19 dBm | 13.45 dBm | 16.69 dBm | hp_pae, extracted core |
-| HP PAE at 0 dBm available, every rail (hp_pae) | 25% min | **18.80%** | **10.77%** | **20.03%** | **23.80%** | hp_pae, extracted core |
-| HP supply power at 0 dBm available | | 133 mW | 88 mW | 105 mW | 192 mW | hp_pae, extracted core |
-| HP output at 1 dB compression (hp_p1db) | 14 dBm min | **13.63 dBm** | **10.10 dBm** | **12.05 dBm** | 15.20 dBm | model |
-| Model against transistors, HP output at 0 dBm available (model_agreement) | 0.5 dB max | 0.03 dB | | | | model against its transistor reference, extracted core |
-| Largest model error from -12 dBm to 2 dB past P1dB | (project) | 0.09 dB | | | | same |
-| Transistor reference P1dB | (information) | 13.79 dBm | | | | same |
-| LP PAE at 10 dBm output, every rail (lp_pae) | 8% min (12% stretch) | 10.33% | **LP output stops at 6.46 dBm** | **LP output stops at 9.85 dBm** | 11.11% | lp_pae, extracted core |
-| LP input power for 10 dBm output | | 4.23 dBm | | | 0.75 dBm | lp_pae, extracted core |
-| HP quiescent current after calibration (iq_hp) | 14.72 to 17.28 mA | 15.94 mA | 16.11 mA | 15.90 mA | 16.24 mA | cal, extracted core, logic co-simulated |
-| LP quiescent current after calibration (iq_lp) | 3.68 to 4.32 mA | 4.03 mA | 4.09 mA | 4.10 mA | 3.95 mA | cal, same |
-| HP and LP quiescent current over 20 mismatch samples (iq_hp_mismatch, iq_lp_mismatch) | as above | 15.33 to 16.36 mA, 3.83 to 4.21 mA | | | | cal, same |
+| HP output at 0 dBm available, whole macro from EN (main, main_tt) | 14 dBm min | 14.49 dBm | **9.89 dBm** | **13.81 dBm** | 17.49 dBm | chip, extracted core and clamp, logic co-simulated |
+| HP output at 0 dBm available | | 14.59 dBm | 10.10 dBm | 13.91 dBm | 17.57 dBm | hp_pae, extracted core and clamp |
+| HP PAE at 0 dBm available, every rail (hp_pae) | 25% min | **19.41%** | **10.13%** | **21.04%** | **24.03%** | hp_pae, same |
+| HP supply power at 0 dBm available | | 143 mW | 91 mW | 112 mW | 234 mW | hp_pae, same |
+| HP output's second and third harmonics at 0 dBm available | (information) | -39.1, -37.4 dBc | -39.1, -33.9 dBc | -39.2, -31.3 dBc | -42.6, -28.3 dBc | hp_pae, same, read over 180 cycles on 20 ps steps, to about 1 dB |
+| HP output at 1 dB compression (hp_p1db) | 14 dBm min | 15.13 dBm | **10.62 dBm** | **12.74 dBm** | 17.77 dBm | model, extracted core and clamp |
+| Model against transistors, HP output at 0 dBm available (model_agreement) | 0.5 dB max | 0.15 dB | | | | model against its transistor reference, extracted core and clamp |
+| Largest model error from -12 dBm to 2 dB past P1dB | (project) | 0.15 dB | | | | same |
+| Transistor reference P1dB | (information) | 15.20 dBm | | | | same |
+| LP PAE at 10 dBm output, every rail (lp_pae) | 8% min (12% stretch) | 9.98% | **LP output stops at 6.29 dBm** | **LP output stops at 9.82 dBm** | 11.02% | lp_pae, extracted core and clamp |
+| LP input power for 10 dBm output | | 4.47 dBm | | | 0.84 dBm | lp_pae, same |
+| HP quiescent current after calibration (iq_hp) | 14.72 to 17.28 mA | 15.92 mA | 16.09 mA | 15.88 mA | 16.22 mA | cal, extracted core and clamp, logic co-simulated |
+| LP quiescent current after calibration (iq_lp) | 3.68 to 4.32 mA | 4.03 mA | 4.09 mA | 4.09 mA | 3.95 mA | cal, same |
+| HP and LP quiescent current over 20 mismatch samples (iq_hp_mismatch, iq_lp_mismatch) | as above | 15.27 to 16.88 mA, 3.88 to 4.21 mA | | | | cal, same |
 | HP and LP codes | 8 to 56 (plan) | 32, 37 | 40, 45 | 34, 40 | 26, 30 | cal, same |
 | Calibration time from EN (cal_time) | 20 us max | 16.90 us | 16.90 us | 16.90 us | 16.90 us | cal, same |
-| Largest DAC settling residual at a strobe, HP and LP | quarter LSB (plan) | 0.009, 0.029 LSB | 0.016, 0.098 LSB | 0.079, 0.055 LSB | 0.004, 0.005 LSB | cal, same |
-| Current overshoot after switch-on, HP and LP | 25% (plan) | 0.0%, 0.0% | 0.0%, 0.1% | 0.0%, 0.3% | 0.0%, 18.3% | cal, same |
-| Settling within 2% after switch-on, HP and LP | 0.5 us (plan) | **0.98 us**, 0.50 us | **1.26 us**, 0.50 us | **1.38 us**, 0.50 us | **0.75 us**, 0.51 us | cal, same |
-| LP mode, RF idle, every rail (lp_idle) | 22 mW max | 19.44 mW | | | | cal, same, logic power estimated at 0.1 mW |
-| Least Rollett K, 0.1 to 6 GHz, HP and LP (hp_k, lp_k) | 1 min | 15.5, 58.7 | 28.0, 72.6 | 11.1, 42.6 | 9.2, 52.2 | stability, extracted core |
-| Largest abs Delta, HP and LP (hp_delta, lp_delta) | 1 max | 0.40, 0.39 | 0.41, 0.39 | 0.41, 0.40 | 0.40, 0.41 | stability, extracted core |
-| Largest sg13_lv stress at +6 dBm (stress_lv) | 1.5 V max | **1.91 V** | **1.67 V** | **1.93 V** | **2.07 V** | stress, extracted core, 2.0 V and 1.32 V |
-| Largest sg13_hv stress at +6 dBm (stress_hv) | 3.0 V max | 2.23 V | 2.14 V | 2.36 V | 2.22 V | stress, same |
-| HP saturated output up to +6 dBm available (hp_psat) | 20 dBm min (stretch) | **15.92 dBm** | | | | sweep, extracted core, 2 dB steps from 0 dBm read 120 ns after each step |
+| Largest DAC settling residual at a strobe, HP and LP | quarter LSB (plan) | 0.009, 0.029 LSB | 0.017, 0.098 LSB | 0.080, 0.055 LSB | 0.004, 0.005 LSB | cal, same |
+| Current overshoot after switch-on, HP and LP | 25% (plan) | 0.0%, 0.0% | 0.0%, 0.0% | 0.0%, 0.2% | 0.0%, 0.0% | cal, same |
+| Settling within 2% after switch-on, HP and LP | 0.5 us (plan) | **0.99 us**, 0.50 us | **1.26 us**, 0.23 us | **1.37 us**, 0.50 us | **0.75 us**, **0.505 us** | cal, same |
+| Off cell's current at the end of the other cell's search, HP and LP cell | (information) | 16.1, 15.5 uA | 13.6, 12.6 uA | 8.2, 8.1 uA | 22.3, 20.9 uA | cal, same; nearly all of it the inner-node bleeds |
+| Largest inner-node clamp current at the end of a search | (information) | 0.26 uA | 0.20 uA | 0.22 uA | 1.30 uA | cal, same |
+| LP mode, RF idle, every rail (lp_idle) | 22 mW max | 19.45 mW | | | | cal, same, logic power estimated at 0.1 mW |
+| EN low, clock running and IREF applied, every rail | (information) | 0.42 mW | 0.35 mW | 0.32 mW | 0.52 mW | cal, same, before EN rises; the logic's own power is not counted |
+| Least Rollett K, 0.1 to 6 GHz, HP and LP (hp_k, lp_k) | 1 min | 33.5, 127.3 | 68.4, 170.7 | 21.5, 82.5 | 16.9, 103.1 | stability, extracted core and clamp |
+| Largest abs Delta, HP and LP (hp_delta, lp_delta) | 1 max | 0.39, 0.39 | 0.40, 0.38 | 0.39, 0.40 | 0.39, 0.40 | stability, same |
+| Common-mode step at the output, swing at 25 to 35 ns over 3 to 13 ns, HP and LP | decays (plan) | 0.008, 0.010 | 0.003, 0.003 | 0.004, 0.006 | 0.023, 0.032 | stability, same |
+| Largest sg13_lv stress at +6 dBm (stress_lv) | 1.5 V max | 1.35 V | 1.34 V | 1.45 V | 1.44 V | stress, extracted core and clamp, 2.0 V and 1.32 V |
+| Largest inner-node voltage at +6 dBm | (information) | 1.35 V | 1.32 V | 1.45 V | 1.44 V | stress, same |
+| Largest clamp current with RF idle, either mode | (information) | 0.80 uA | 1.72 uA | 0.00 uA | 0.70 uA | stress, same |
+| Largest sg13_hv stress at +6 dBm (stress_hv) | 3.0 V max | 2.17 V | 2.17 V | 2.18 V | 2.22 V | stress, same |
+| Largest stress into a 2:1 VSWR at +6 dBm, sg13_lv, off common-source device, sg13_hv | (information) | 1.41, 1.37, 2.46 V | | | | stress_vswr, `signoff sim` at tt on 583ce6d, extracted core and clamp, 2.0 V and 1.32 V, 100, 25, 40+j30 and 40-j30 ohm; worst lv: HP common-source device, HP mode into 40+j30 ohm |
+| Centre tap at 3.6 GHz, HP and LP mode | (information) | 5.6, 5.6 ohm | 5.1, 5.0 ohm | 5.0, 5.0 ohm | 6.0, 6.2 ohm | ctap, `signoff sim` at each corner on 583ce6d, extracted core and clamp |
+| Centre tap, largest value from 0.1 to 6 GHz | (information) | 37.0 ohm | 48.0 ohm | 33.8 ohm | 27.4 ohm | ctap, same |
+| HP and LP drains in common mode at 3.6 GHz | (information) | 6.9, 7.3 ohm | 7.0, 7.6 ohm | 8.0, 8.5 ohm | 8.2, 8.4 ohm | ctap, same |
+| HP drains, differential, at 1.8 GHz (resonance) | (information) | 43.5+j3.2 ohm (1.92 GHz) | 42.9+j3.7 ohm (1.95 GHz) | 43.7+j3.0 ohm (1.91 GHz) | 44.2+j2.6 ohm (1.89 GHz) | tap_z, same |
+| LP drains, differential, at 1.8 GHz (resonance) | (information) | 45.3+j8.0 ohm (2.14 GHz) | 45.2+j7.9 ohm (2.14 GHz) | 45.3+j7.9 ohm (2.14 GHz) | 45.4+j8.0 ohm (2.14 GHz) | tap_z, same |
+| HP saturated output up to +6 dBm available (hp_psat) | 20 dBm min (stretch) | **16.83 dBm** | | | | sweep, extracted core and clamp, 2 dB steps from 0 dBm read 120 ns after each step |
 
-The HP limiting nodes at 0 dBm available are printed by hp_pae (tt, ss_hot, ss_cold, ff_cold): drain trough 0.45, 0.73, 0.35 and 0.35 V, the cascode's drop there 0.36, 0.66, 0.31 and 0.24 V, the inner node's peak 1.41, 0.92, 1.14 and 1.90 V, the HP slice's DC output 0.38, 0.31, 0.33 and 0.45 V with its trough at 0.11, 0.10, 0.08 and 0.13 V, and 49, 37, 37 and 64 mW on the 1.2 V rail.
+The HP limiting nodes at 0 dBm available are printed by hp_pae (tt, ss_hot, ss_cold, ff_cold). At the drain trough: 0.71, 0.94, 0.62 and 0.59 V, with 0.58, 0.84, 0.55 and 0.42 V across the cascode there. At the cell's current peak, 90.3, 54.1, 81.3 and 128.5 mA a side: 0.55, 0.80, 0.57 and 0.37 V across the cascode and 0.27, 0.19, 0.13 and 0.29 V on the common-source device. The inner node's peak is 1.18, 0.85, 0.96 and 1.37 V, the drain's fundamental 0.89, 0.54, 0.82 and 1.19 V a side and its common-mode second harmonic 0.10, 0.06, 0.11 and 0.10 V. The HP slice's DC output is 0.38, 0.31, 0.33 and 0.46 V with its trough at 0.11, 0.10, 0.08 and 0.13 V, and the 1.2 V rail carries 49, 37, 37 and 64 mW. At ss_hot the cascode, with its gate at VPA (1.6 V), is saturated at the current peak while the common-source device is in triode, so the HP cell carries no more current there.
 
 ## Curves
 
@@ -116,11 +129,11 @@ The plots are drawn by `make datasheet-plots RUN=<folder of a whole sign-off run
 
 ![HP output and gain against available input power](hp_sweep.png)
 
-HP output and gain against available input power at tt: the model bench's transistor reference from -12 to +3 dBm available (each step held 100 ns and read as the final value of the bias's recovery), the envelope model fitted at the same corner, the sweep bench's four points from 0 to +6 dBm (each held 120 ns and read as it is), and hp_pae's settled PAE at 0 dBm available (CI run). The settled gain of the transistor reference is flat within 0.05 dB from -12 to -5 dBm available (15.63 dBm of gain) and then compresses, 1 dB at 13.79 dBm of output. The sweep's steps are read before the gate bias has recovered, so its points lie above the settled output, by 0.8 dB at 0 dBm available (14.94 against 14.16 dBm from hp_pae), where the sweep starts from the operating point.
+HP output and gain against available input power at tt: the model bench's transistor reference from -12 to +4 dBm available (each step held 100 ns and read as the final value of the bias's recovery), the envelope model fitted at the same corner, the sweep bench's four points from 0 to +6 dBm (each held 120 ns and read as it is), and hp_pae's settled PAE at 0 dBm available (CI run). The settled gain of the transistor reference rises from 14.99 dB at -12 dBm available to 15.18 dB at -3 dBm and then compresses, 1 dB at 15.20 dBm of output. The sweep's steps are read before the gate bias has recovered, so its points lie above the settled output, by 0.84 dB at 0 dBm available (15.43 against 14.59 dBm from hp_pae), where the sweep starts from the operating point.
 
 ![LP PAE against output power](lp_pae.png)
 
-LP PAE and gain against output power at tt (lp_sweep, `signoff sim` at tt, extracted core, 100 ns steps), with lp_pae's point at 10 dBm (CI run).
+LP PAE and gain against output power at tt (lp_sweep, `signoff sim` at tt on 583ce6d, extracted core and clamp, 100 ns steps), with lp_pae's point at 10 dBm (CI run).
 
 ![Quiescent current at every corner and over 20 mismatch samples](iq_corners.png)
 
@@ -132,13 +145,13 @@ The calibration runs once after EN. A macro calibrated at 27 C and then held at 
 
 | Temperature | HP Iq | LP Iq |
 |---|---|---|
-| -40 C | 17.29 mA | 4.32 mA |
-| 27 C (calibrated) | 15.94 mA | 4.03 mA |
-| 105 C | 14.52 mA | 3.72 mA |
+| -40 C | 17.28 mA | 4.32 mA |
+| 27 C (calibrated) | 15.93 mA | 4.03 mA |
+| 105 C | 14.51 mA | 3.73 mA |
 
 ![Quiescent current held over temperature after one calibration at 27 C](iq_temp.png)
 
-iq_temp at tt (`signoff sim`, extracted core): each code is found by a DC trim at 27 C (32 and 37, the codes of the cal bench at tt), then only the temperature moves. A system that heats by more than about 80 C after calibration should calibrate again.
+iq_temp at tt (`signoff sim` on 583ce6d, extracted core and clamp): each code is found by a DC trim at 27 C (32 and 37, the codes of the cal bench at tt), then only the temperature moves. A system that heats by more than about 80 C after calibration should calibrate again.
 
 ![Calibration waveform](cal_wave.png)
 
@@ -165,13 +178,17 @@ model/jactap_model.sv is a SystemVerilog envelope model for simulating the macro
     y = rapp(g(x) x),  g(x) = gain (1 + expansion u) / (1 + u),  u = (x / onset)^2
     rapp(v) = v / (1 + (v / saturation)^(2 smoothness))^(1 / (2 smoothness))
 
-The model bench (model/run.tcl) trims each mode at the corner, simulates the HP and LP slice with its cell and the output network, and fits the ten parameters of each mode. It writes them to jactap_model_params.svh in its run folder. At tt the model follows its transistor reference within 0.09 dB from -12 dBm to 2 dB past P1dB (CI run).
+The model bench (model/run.tcl) trims each mode at the corner, simulates the HP and LP slice with its cell and the output network, and fits the ten parameters of each mode. It writes them to jactap_model_params.svh in its run folder. At tt the model follows its transistor reference within 0.15 dB from -12 dBm to 2 dB past P1dB, which the reference ramp reaches at +4 dBm available (CI run).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| HP P1dB | 13.63 dBm | 10.10 dBm | 12.05 dBm | 15.20 dBm |
-| LP input for 10 dBm output | 3.42 dBm | LP stops at 6.57 dBm | 8.94 dBm | 0.48 dBm |
-| HP and LP Iq from the model's trims | 15.94, 4.03 mA | | | |
+| HP P1dB | 15.13 dBm | 10.62 dBm | 12.74 dBm | 17.77 dBm |
+| HP output at 0 dBm available | 14.57 dBm | 10.18 dBm | 14.02 dBm | 17.51 dBm |
+| LP input for 10 dBm output | 3.67 dBm | LP stops at 6.36 dBm | LP stops at 9.98 dBm | 0.57 dBm |
+| HP and LP Iq from the model's trims | 15.93, 4.03 mA | 16.09, 3.94 mA | 15.88, 3.92 mA | 16.23, 3.95 mA |
+| Largest fit error of the blocks | 0.06 dB | 0.06 dB | 0.09 dB | 0.07 dB |
+
+The model's blocks are simulated with the inner-node clamp in place, as the macro has it. At ss_hot and ss_cold the HP chain is already 1 dB into compression below 0 dBm available, so its output there lies above its P1dB.
 
 ## Layout
 
@@ -181,4 +198,4 @@ The PA core (both cascode cells, their replicas, the gate-disable and hold switc
 
 ![Layout of the inner-node clamp](inner_clamp_layout.png)
 
-The inner-node clamp is drawn in the same way by layout/inner_clamp.tcl, 486 x 218 um, one column for each inner node in the order HP_P, HP_N, LP_P, LP_N, so that the two clamps of each cell are drawn alike and side by side. The size is set by the gate hold capacitors, each drawn as four MIM plates in parallel because the kit limits one MIM to 5625 um2. It gives zero DRC errors and an LVS match of 29 devices in the same configuration (signoff run of signoff/pa_core.toml on 100c7c6 with the extraction added). The macro's benches simulate the clamp from its reduced extraction (10 folded transistors, its resistors and MIM plates, 3.25 pF of wiring); the strap from the core's edge to the clamp is not drawn, and the macro netlist carries an estimate of it, 1.5 ohm and 50 fF a node.
+The inner-node clamp is drawn in the same way by layout/inner_clamp.tcl, 486 x 218 um, one column for each inner node in the order HP_P, HP_N, LP_P, LP_N, so that the two clamps of each cell are drawn alike and side by side. The size is set by the gate hold capacitors, each drawn as four MIM plates in parallel because the kit limits one MIM to 5625 um2. It gives zero DRC errors and an LVS match of 29 devices in the same configuration (CI run). The macro's benches simulate the clamp from its reduced extraction (10 folded transistors, its resistors and MIM plates, 3.25 pF of wiring); the strap from the core's edge to the clamp is not drawn, and the macro netlist carries an estimate of it, 1.5 ohm and 50 fF a node.
