@@ -15,7 +15,7 @@ jactap is a dual-mode differential power amplifier macro for 1.8 GHz on IHP SG13
 
 Each cell is a common-source sg13_lv array under an sg13_hv cascode, driven through a coupling capacitor by its own resistively loaded driver slice. The gate bias of each cell comes from a 6-bit current DAC with a half-weight element, through two 5 kohm feeds. A replica of each cell, drawn inside the common centroid of its cell's fingers, carries a fixed fraction of the cell's current, and the calibration compares it with IREF.
 
-The inner node of each cell (the common-source drain) has a PMOS clamp to VSS beside the core. Its gate rests at 10/11 of V12, so it is off at every operating point, and under drive a detector pulls it to one threshold above the node's trough, so that it sinks the cascode's current only at the drain peaks. This keeps every sg13_lv device within 1.5 V at 2.0 V and +6 dBm available, also into a 2:1 VSWR.
+The inner node of each cell (the common-source drain) has a PMOS clamp to VSS beside the core. Its gate rests at 10/11 of V12, so it is off at every operating point, and under drive a detector pulls it to one threshold above the node's trough, so that it sinks the cascode's current only at the drain peaks. This keeps every sg13_lv device within 1.5 V at 2.0 V and +6 dBm available at every corner, and into a 2:1 VSWR at tt, the only corner where that was run.
 
 VPA is the winding's centre tap, where both drains' even harmonics meet. The macro terminates it at the second harmonic with a 6 pF trap to VSS and carries its own 60 pF of decoupling behind a 40 ohm damping resistor, so the trap does not ring with the bond wire near the carrier. Every figure below assumes VPA reaches the pad through a 1 nH bond wire with 0.1 ohm and a 0.3 pF pad from a stiff supply. Decoupling added on the pad itself forms a tank with the trap and was not simulated, so it belongs on the board.
 
