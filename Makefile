@@ -23,7 +23,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/pa_core.gds build/layout/inner_clamp.gds
 
 # magic writes the device cells beside the top cell, so it runs inside build/layout
-build/layout/%.gds: layout/%.tcl layout/implants.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/implants.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s build/layout/$*.mag || { echo "magic wrote no layout, see build/layout/$*.log"; exit 1; }

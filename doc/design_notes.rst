@@ -421,7 +421,7 @@ The first cut (HP clamp 1600 um, detector 60 um, gate fed through 33 kohm) met 1
 
 (stress and hp_pae, extracted core, signoff sim on e3ac0f4 with the clamp added.) The 2400 um clamp was kept for its margin into a mismatched load. With it, stress gives 1.36 V at tt, 1.34 V at ss_hot (a driver device, the inner nodes 1.32 V), 1.47 V at ss_cold and 1.46 V at ff_cold (the off LP common-source device). With RF idle the largest clamp current is 1.7 uA a side (ss_hot, LP mode), against the 4 mA LP target. cal ends on the codes and currents it gave without the clamp: 32 and 37 with 15.92 and 4.03 mA at tt, 26 and 30 with 16.22 and 3.95 mA at ff_cold, and 34 and 40 with 15.88 and 4.09 mA at ss_cold. At the end of each search the off cell draws 15 to 16 uA at tt, 21 to 22 uA at ff_cold and 8 uA at ss_cold, nearly all of it its inner-node bleeds, and the clamps at most 1.3 uA.
 
-The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is drawn and matched (layout/inner_clamp.tcl, DRC and LVS in the core's configuration), and the benches simulate its reduced extraction; only the strap from the core's edge to the clamp, which is not drawn, stays an estimate of 1.5 ohm and 50 fF a node. Magic extracts each rhigh body as a node of its own that no device touches, which left the operating point of cal singular at ff_cold (timestep too small), so layout/reduce.tcl drops the 55 capacitors of those nodes (83 fF), whose capacitance the kit's resistor model already carries. With the extracted clamp, cal gives the same codes and currents at every corner as with its schematic, stress_lv stays met at every corner (1.35 V tt, 1.34 V ss_hot, 1.45 V ss_cold, 1.44 V ff_cold) and the largest clamp current at RF idle is 1.7 uA (ss_hot), as before; lp_pae at tt gives 9.98% against 10.13% (CI run of 583ce6d, extracted core and clamp).
+The clamp's n-well is tied to V12, so at the peak its source forward-biases the well by up to about 0.15 V, which the stress bench does not count. After a burst the gate returns through 130 kohm in a few microseconds, during which the clamp can conduct at the on cell's idle node. The clamp is drawn and matched (layout/inner_clamp.tcl, DRC and LVS in the core's configuration), and the benches simulate its reduced extraction; only the strap from the core's edge to the clamp, which is not drawn, stays an estimate of 1.5 ohm and 50 fF a node. Magic extracts each rhigh body as a node of its own that no device touches, which left the operating point of cal singular at ff_cold (timestep too small), so layout/reduce.tcl drops the 55 capacitors of those nodes (83 fF), whose capacitance the kit's resistor model already carries. With the extracted clamp, cal gives the same codes and currents at every corner as with its schematic, stress_lv stays met at every corner (1.35 V tt, 1.34 V ss_hot, 1.45 V ss_cold, 1.44 V ff_cold) and the largest clamp current at RF idle is 1.7 uA (ss_hot), as before; lp_pae at tt gives 9.98% (CI run of 583ce6d, extracted core and clamp) against 10.13% with the clamp's schematic (lp_pae, extracted core, first row of the LP attempts in section Cells at ss_hot, second pass).
 
 Cells at ss_hot, second pass
 ----------------------------
@@ -491,4 +491,4 @@ The wider cascode took the LP peak at ss_hot to 42.9 mA with 0.59 V across the c
 Model blocks without the clamp
 ------------------------------
 
-The first CI run with the clamp simulated from its extraction stopped the model bench at tt: the transistor reference's P1dB input had moved to 1.01 dBm, and its ramp ended at 3 dBm, short of the 2 dB past compression over which the model's error is read. With the ramp taken to 4 dBm the bench ran, but the model's largest ramp error was 0.58 dB, at -12 dBm, where the blocks gave 3.57 dBm and the reference 2.99 dBm, and the model's P1dB was 14.56 dBm against the reference's 15.20 dBm (signoff sim of the model at tt, extracted core and clamp). The cause was the block decks (model/blocks/slice.sp), which held the slice, the core and the output network but not the inner-node clamp that the reference's macro netlist carries. With the clamp and its straps added to the block decks the largest ramp error is 0.15 dB, the model's P1dB is 15.13 dBm and its output at 0 dBm available is within 0.15 dB of the reference (same run on the changed decks). The schematic clamp had moved the reference by much less (0.05 dB at 0 dBm available), so the drawn clamp loads the chain at small signal more than its schematic does; which of its parts does this was not traced.
+The first CI run with the clamp simulated from its extraction stopped the model bench at tt: the transistor reference's P1dB input had moved to 1.01 dBm, and its ramp ended at 3 dBm, short of the 2 dB past compression over which the model's error is read. With the ramp taken to 4 dBm the bench ran, but the model's largest ramp error was 0.58 dB, at -12 dBm, where the blocks gave 3.57 dBm and the reference 2.99 dBm, and the model's P1dB was 14.56 dBm against the reference's 15.20 dBm (`signoff sim` of the model at tt on 9c21b9d with the ramp to 4 dBm, extracted core and clamp). The cause was the block decks (model/blocks/slice.sp), which held the slice, the core and the output network but not the inner-node clamp that the reference's macro netlist carries. With the clamp and its straps added to the block decks the largest ramp error is 0.15 dB, the model's P1dB is 15.13 dBm and its output at 0 dBm available is within 0.15 dB of the reference (`signoff sim` of the model at tt on the tree committed as 583ce6d, and the same in the CI run of 583ce6d, extracted core and clamp). The schematic clamp had moved the reference by much less (the model agreed with it within 0.05 dB at 0 dBm available, `signoff sim` of the model at tt with the clamp's schematic, extracted core), so the drawn clamp loads the chain at small signal more than its schematic does; which of its parts does this was not traced.

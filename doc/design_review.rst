@@ -274,7 +274,7 @@ The schematic at every corner and the drawn core were read as netlists and wavef
    * - V8
      - At 2.0 V and +6 dBm the on cell's inner node rises towards the cascode gate while its common-source device is off.
      - serious
-     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.35 V at tt, 1.34 V at ss_hot, 1.45 V at ss_cold and 1.44 V at ff_cold with the drawn clamp (CI run of 583ce6d, extracted core and clamp), against 1.36, 1.34, 1.47 and 1.46 V with its schematic, and the chip bench's HP output at tt 14.49 dBm against 14.53 dBm without the clamp (design notes, Inner-node clamp). The clamp is drawn (layout/inner_clamp.tcl, DRC and LVS clean) and the benches simulate its reduced extraction; the strap from the core to the clamp is not drawn and stays an estimate (pending list, clamp_layout).
+     - A PMOS clamp from each inner node to VSS (xschem/inner_clamp.sch), its gate at 10/11 of V12 at idle and pulled to the node's trough plus one threshold by an sg13_hv_nmos detector under drive. stress_lv at 2.0 V and +6 dBm gives 1.35 V at tt, 1.34 V at ss_hot, 1.45 V at ss_cold and 1.44 V at ff_cold with the drawn clamp (CI run of 583ce6d, extracted core and clamp), against 1.36, 1.34, 1.47 and 1.46 V with its schematic, and the chip bench's HP output at tt 14.49 dBm (CI run of 583ce6d) against 14.53 dBm without the clamp (`signoff sim` of chip at tt on e3ac0f4, extracted core) (design notes, Inner-node clamp). The clamp is drawn (layout/inner_clamp.tcl, DRC and LVS clean) and the benches simulate its reduced extraction; the strap from the core to the clamp is not drawn and stays an estimate (pending list, clamp_layout).
      - stress prints inner_peak_v and each clamp's current in every state at every corner
    * - V9
      - Into a 2:1 VSWR at tt the worst sg13_lv peak rises above its 50 ohm value, and the off LP common-source device leaves its rating.
@@ -304,7 +304,7 @@ The schematic at every corner and the drawn core were read as netlists and wavef
    * - V14
      - The HP output carries a third harmonic of -19 dBc, and the datasheet states no harmonic.
      - minor
-     - hp_pae prints the output's second and third harmonics against its fundamental over 180 cycles at 0 dBm available: -39.1 and -37.4 dBc at tt, -39.1 and -33.9 dBc at ss_hot, -39.2 and -31.3 dBc at ss_cold, -42.6 and -28.3 dBc at ff_cold (CI run of 583ce6d, extracted core and clamp). ngspice's fourier over the last cycle of the same deck at tt gave -39.2 and -36.1 dBc. The datasheet states them. The -19 dBc of the finding was not reproduced, and no filter was added.
+     - hp_pae prints the output's second and third harmonics against its fundamental over 180 cycles at 0 dBm available: -39.1 and -37.4 dBc at tt, -39.1 and -33.9 dBc at ss_hot, -39.2 and -31.3 dBc at ss_cold, -42.6 and -28.3 dBc at ff_cold (CI run of 583ce6d, extracted core and clamp). ngspice's fourier command over the last cycle, added to a copy of the `signoff sim` deck of hp_pae at tt on 9c21b9d (extracted core and clamp, the same -39.1 and -37.4 dBc from the bench), gave -39.2 and -36.1 dBc. The datasheet states them. The -19 dBc of the finding was not reproduced, and no filter was added.
      - hp_pae prints out_h2_dbc and out_h3_dbc at every corner
    * - V15
      - With EN low the macro draws about 0.41 mW at tt, and the datasheet gives no shutdown figure.

@@ -9,55 +9,18 @@ set resistor_width 0.5
 set resistor_length 44
 set top_units 10
 
-# current density, SG13G2 Process Specification, section 2.15, as in the core:
-# Metal2 to Metal5 0.6 mA for a line of 0.2 to 0.3 um, TopMetal1 15 mA/um.
+# the generators' pitches, the current density limits and the drawing procedures
+source [file join [file dirname [info script]] common.tcl]
+
 # Each clamp sinks about 11 mA mean at ff_cold, and its wiring is sized for four times that.
 set clamp_ma 44.0
-set strip_ma 0.6
-set exit_margin 0.25
-set topmetal1_ma_um 15.0
-
-# generator pitches
-set lv_pitch 0.51
-set hv_pitch 0.83
-set diff_end 0.15
-set lv_strip 0.28
 set hv_strip 0.3
-
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc place {device width length fingers x y contact} {
-    set top [expr {$contact eq "top"}]
-    set cell [magic::gencell_makecell sg13g2::$device w $width l $length nf $fingers \
-        topc $top botc [expr {1 - $top}] conn_gates 1 viagate 0]
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0
-}
 
 proc place_resistor {x y} {
     global resistor_width resistor_length
     set cell [magic::gencell_makecell sg13g2::rhigh w $resistor_width l $resistor_length guard 0 bar 0]
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $cell child 0 0
-}
-
-proc strip_x {center fingers pitch index} {
-    return [expr {$center + ($index - $fingers / 2.0) * $pitch}]
-}
-
-# length next to a strip's exit that carries more than one narrow strip can
-proc exit_zone {finger strip_current} {
-    global strip_ma exit_margin
-    if {$strip_current <= $strip_ma} {return 0.0}
-    if {$strip_current > 2 * $strip_ma} {error "strip over its current limit"}
-    return [snap [expr {$finger * (1.0 - $strip_ma / $strip_current) + $exit_margin}]]
 }
 
 # metal2 from a device edge to a metal3 bus, with metal3 beside it over the exit zone

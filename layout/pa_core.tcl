@@ -21,52 +21,20 @@ set hold_width 2
 set cs_length 0.13
 set cg_length 0.45
 
-# current density, SG13G2 Process Specification, section 2.15 (11 years at 105 C):
-# Metal2 to Metal5 0.6 mA for a line of 0.2 to 0.3 um and 2 mA/um above, TopMetal1 15 mA/um,
-# TopMetal2 16 mA/um. A strip shared by two fingers carries two fingers' current.
-# A strip collects its current evenly along the finger, so only the stretch next to its exit
-# carries more than the generator's 0.2 um metal2 can take, and only that stretch is widened.
-set strip_ma 0.6
-set exit_margin 0.25
+# the generators' pitches, the current density limits and the drawing procedures
+source [file join [file dirname [info script]] common.tcl]
+
+# current density, SG13G2 Process Specification, section 2.15 (11 years at 105 C), beyond
+# layout/common.tcl: Metal2 to Metal5 2 mA/um above 0.3 um, TopMetal2 16 mA/um. A strip shared
+# by two fingers carries two fingers' current. A strip collects its current evenly along the
+# finger, so only the stretch next to its exit carries more than the generator's 0.2 um metal2
+# can take, and only that stretch is widened.
 set hv_strip 0.6
 set hv_strip_ma [expr {2.0 * $hv_strip}]
-set topmetal1_ma_um 15.0
 set topmetal2_ma_um 16.0
 
-# generator pitches and offsets
-set lv_pitch 0.51
-set hv_pitch 0.83
-set diff_end 0.15
+# gap between common-source units
 set unit_gap 2.0
-set lv_strip 0.28
-
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc place {device width length fingers x y contact} {
-    set top [expr {$contact eq "top"}]
-    set cell [magic::gencell_makecell sg13g2::$device w $width l $length nf $fingers \
-        topc $top botc [expr {1 - $top}] conn_gates 1 viagate 0]
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0
-}
-
-# length next to a strip's exit that carries more than one narrow strip can
-proc exit_zone {finger strip_current} {
-    global strip_ma exit_margin
-    if {$strip_current <= $strip_ma} {return 0.0}
-    return [snap [expr {$finger * (1.0 - $strip_ma / $strip_current) + $exit_margin}]]
-}
-
-proc strip_x {center fingers pitch index} {
-    return [expr {$center + ($index - $fingers / 2.0) * $pitch}]
-}
 
 # finger count for a width per unit, under a limit, with the half finger on the 5 nm grid
 proc split_fingers {width limit} {
