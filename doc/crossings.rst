@@ -86,7 +86,7 @@ The crossings are defined in ``crossings/crossings.toml``, which includes the pr
 Results
 -------
 
-The figures below are from one ``make crossings`` run on commit e975fea (hp_pae, cal and lp_pae), and from one ``signoff sim`` run of the chip bench at each crossing on the same commit, with the drawn PA core simulated from its reduced extraction and the other blocks from their schematics, and the logic co-simulated in cal and chip. Each figure is from one run of the bench named in its row, at the crossing of its column. lp_idle is set at tt only and is given for information. The earlier run of these crossings (commit af2566b, every block from its schematic, before the calibration repairs and the winding's retune) is replaced by this one.
+The figures below are from one ``make crossings`` run on commit e975fea (hp_pae, cal and lp_pae), and from one ``signoff sim`` run of the chip bench at each crossing on the same commit, with the drawn PA core simulated from its reduced extraction and the other blocks from their schematics, and the logic co-simulated in cal and chip. Each figure is from one run of the bench named in its row, at the crossing of its column. lp_idle is set at tt only and is given for information. The earlier run of these crossings (commit af2566b, every block from its schematic, before the calibration repairs and the winding's retune) is replaced by this one. These runs predate the centre-tap network and the inner-node clamp and were not repeated on the present design.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # jactap datasheet
 
-jactap is a dual-mode differential power amplifier macro for 1.8 GHz on IHP SG13G2, for the transmitter of a wireless sensor node. A resistively loaded driver feeds a high-power (HP) and a low-power (LP) cascode cell, which sit on two taps of one autotransformer winding, with the 50 ohm differential load across the whole winding. At enable, a successive-approximation loop sets each cell's gate bias so that a scaled replica of the cell draws a fixed multiple of the reference current IREF, which sets the quiescent current of each cell to 16 mA (HP) and 4 mA (LP) within 8% over process and mismatch, at the temperature of calibration. The LP mode is built for efficiency at 10 dBm.
+jactap is a dual-mode differential power amplifier macro for 1.8 GHz on IHP SG13G2, for the transmitter of a wireless sensor node. A resistively loaded driver feeds a high-power (HP) and a low-power (LP) cascode cell, which sit on two taps of one autotransformer winding, with the 50 ohm differential load across the whole winding. At enable, a successive-approximation loop sets each cell's gate bias so that a scaled replica of the cell draws a fixed multiple of the reference current IREF, which sets the quiescent current of each cell to 16 mA (HP) and 4 mA (LP) within 8% over process and mismatch, at the temperature and supply voltages of calibration. The LP mode is built for efficiency at 10 dBm.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ VPA is the winding's centre tap, where both drains' even harmonics meet. The mac
 | VSS | ground | | one ground for every block |
 | IREF | input | V12 | 50 uA reference current, sunk by the macro |
 | CLK | input | V12 | 2 MHz calibration clock |
-| EN | input | V12 | low resets; the rising edge starts calibration |
+| EN | input | V12 | low resets; the rising edge starts calibration. Raise EN only once VPA and V12 are within their ranges; a search during a supply ramp can end with ERR. |
 | MODE | input | V12 | 1 selects HP, 0 selects LP; read once READY is high |
 | READY | output | V12 | high once both calibrations are complete |
 | ERR | output | V12 | high when a search ended on code 0 or 63, or the replica read wrong at the final code |
@@ -151,7 +151,7 @@ The calibration runs once after EN. A macro calibrated at 27 C and then held at 
 
 ![Quiescent current held over temperature after one calibration at 27 C](iq_temp.png)
 
-iq_temp at tt (`signoff sim` on 583ce6d, extracted core and clamp): each code is found by a DC trim at 27 C (32 and 37, the codes of the cal bench at tt), then only the temperature moves. A system that heats by more than about 80 C after calibration should calibrate again.
+iq_temp at tt (`signoff sim` on 583ce6d, extracted core and clamp): each code is found by a DC trim at 27 C (32 and 37, the codes of the cal bench at tt), then only the temperature moves. The codes are held after READY, so the current also moves when VPA or V12 moves after calibration. A system that heats by more than about 80 C after calibration, or whose VPA or V12 changes after calibration (a battery-fed VPA that sags, for example), should calibrate again.
 
 ![Calibration waveform](cal_wave.png)
 
