@@ -45,8 +45,8 @@ tran 1n 25u 0 5n
 set wr_singlescale
 set wr_vecnames
 let iq = v(iq)
-let code_hp_level = (32*v(xdut.code_hp5) + 16*v(xdut.code_hp4) + 8*v(xdut.code_hp3) + 4*v(xdut.code_hp2) + 2*v(xdut.code_hp1) + v(xdut.code_hp0))/v(v12)
-let code_lp_level = (32*v(xdut.code_lp5) + 16*v(xdut.code_lp4) + 8*v(xdut.code_lp3) + 4*v(xdut.code_lp2) + 2*v(xdut.code_lp1) + v(xdut.code_lp0))/v(v12)
+let code_hp_level = (32*v(xdut.code_hp5) + 16*v(xdut.code_hp4) + 8*v(xdut.code_hp3) + 4*v(xdut.code_hp2) + 2*v(xdut.code_hp1) + v(xdut.code_hp0) + 0.5*v(xdut.half_hp))/v(v12)
+let code_lp_level = (32*v(xdut.code_lp5) + 16*v(xdut.code_lp4) + 8*v(xdut.code_lp3) + 4*v(xdut.code_lp2) + 2*v(xdut.code_lp1) + v(xdut.code_lp0) + 0.5*v(xdut.half_lp))/v(v12)
 wrdata cal_wave.txt iq v(xdut.xanalog.vb_hp) v(xdut.xanalog.vb_lp) v(xdut.strobe) v(ready) v(xdut.hp_on) v(xdut.hp_off) v(xdut.lp_on) v(xdut.lp_off) code_hp_level code_lp_level
 
 meas tran t_en when v(en)=0.6 rise=1

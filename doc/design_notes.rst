@@ -492,3 +492,10 @@ Model blocks without the clamp
 ------------------------------
 
 The first CI run with the clamp simulated from its extraction stopped the model bench at tt: the transistor reference's P1dB input had moved to 1.01 dBm, and its ramp ended at 3 dBm, short of the 2 dB past compression over which the model's error is read. With the ramp taken to 4 dBm the bench ran, but the model's largest ramp error was 0.58 dB, at -12 dBm, where the blocks gave 3.57 dBm and the reference 2.99 dBm, and the model's P1dB was 14.56 dBm against the reference's 15.20 dBm (`signoff sim` of the model at tt on 9c21b9d with the ramp to 4 dBm, extracted core and clamp). The cause was the block decks (model/blocks/slice.sp), which held the slice, the core and the output network but not the inner-node clamp that the reference's macro netlist carries. With the clamp and its straps added to the block decks the largest ramp error is 0.15 dB, the model's P1dB is 15.13 dBm and its output at 0 dBm available is within 0.15 dB of the reference (`signoff sim` of the model at tt on the tree committed as 583ce6d, and the same in the CI run of 583ce6d, extracted core and clamp). The schematic clamp had moved the reference by much less (the model agreed with it within 0.05 dB at 0 dBm available, `signoff sim` of the model at tt with the clamp's schematic, extracted core), so the drawn clamp loads the chain at small signal more than its schematic does; which of its parts does this was not traced.
+
+Calibration ERR at a code boundary
+----------------------------------
+
+At tt with VPA at 1.7796 V, a legal and steady supply, the calibration ended with ERR high and both cells off (0.031 mA in each mode), while 1.7795 V gave HP code 33 (16.34 mA) and 1.7797 V code 32 (15.72 mA) without ERR (`signoff sim` of cal at each step on 2ef9542, extracted core and clamp). The HP threshold at 1.7796 V lies within a few hundredths of an LSB of the boundary between codes 32 and 33. The search ended with a final-code check at code + 1, where the replica had to read above IREF, and one at the final code, where it had to read below. Whichever way bit 0 went, one of the two checks read again the very code on which bit 0 had been decided, and a replica that moves by 1 to 2% of an LSB between the two readings, well inside the quarter-LSB settling budget, or comparator noise, turns that reading the other way.
+
+The checks now run with the half-weight element on, at code + 1.5 and code - 0.5. The threshold lies between the final code and the next, so neither reading comes within half an LSB of it, and a calibration that passes both leaves its current within one LSB of the threshold at the time of the checks. The same steps then end without ERR, with code 33 at 1.7794 and 1.7795 V and code 32 from 1.7796 to 1.7798 V, at 15.72 to 16.34 mA (HP) and 3.98 mA (LP), and the tt figures of cal are unchanged (15.92 and 4.03 mA, residuals at the strobes 0.009 and 0.029 LSB; `signoff sim` of cal at tt on the mended tree). The DAC level deck now also sweeps each DAC with its half-weight element on, so that the residuals of the two checks are read against their own settled levels. With VPA rising from 0 to 1.8 V between 2 and 7 us after EN (cal_vpa at tt, mended tree) the calibration ends without ERR on codes 32 and 37, at 15.92 and 4.03 mA; cal_vpa was not run at the other corners. The cal rows cal_step_err, cal_step_iq_hp and cal_step_iq_lp keep the steps, and the logic testbench moves the threshold by 0.02 LSB across a code boundary after bit 0 in each search and each direction.

@@ -219,7 +219,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
    * - U11
      - A PA supply rising after EN was calibrated silently wrong.
      - serious
-     - Two check strobes end each search: the replica must read above IREF one LSB up and below it at the final code, or ERR rises and both cells stay off.
+     - Two check strobes end each search with the half-weight element on: the replica must read above IREF one code up and below it one code down, or ERR rises and both cells stay off. Neither reading falls on the code boundary that bit 0 decided.
      - cal_vpa at tt prints err_flag and Iq
 
 Review of the corners and the drawn core

@@ -65,7 +65,7 @@ module cal_ctrl (
   logic       strobe_rise, strobe_fall;
   logic [2:0] bit_index;
   logic [5:0] result, decided;
-  logic       hp_on_next, lp_on_next, hp_gate_next, lp_gate_next, search_next;
+  logic       hp_on_next, lp_on_next, hp_gate_next, lp_gate_next, search_next, check_next;
   logic [5:0] trial_next;
 
   // input synchronisers
@@ -125,14 +125,16 @@ module cal_ctrl (
           tick_next  = 3'd0;
           phase_next = phase + 4'd1;
 
-          // at the final code the replica must read below IREF, and one LSB up above it
+          // With the half element on, the replica must read above IREF one code up and below it
+          // one code down. Neither reading lies within half an LSB of the threshold, so a settling
+          // residual or latch noise at the code boundary that bit 0 decided cannot raise err.
           if (phase >= MSB && phase <= LSB) begin
             if (lp) result_lp_next = decided;
             else    result_hp_next = decided;
           end
           if (phase == ABOVE && result != 6'd63 && cmp)
             doubt_next = 1'b1;
-          if (phase == BELOW && !cmp)
+          if (phase == BELOW && result != 6'd0 && !cmp)
             doubt_next = 1'b1;
 
           if (phase == BELOW && !lp) begin
@@ -184,9 +186,12 @@ module cal_ctrl (
     lp_gate_next = lp_on_next && !(search_next ? phase_next == WAKE : waking_next);
     armed_next   = search_next && phase_next != WAKE
                 && tick_next == cycles(lp_next, phase_next) - 3'd1;
+    check_next   = search_next && (phase_next == ABOVE || phase_next == BELOW);
     trial_next   = lp_next ? result_lp_next : result_hp_next;
     if (search_next && phase_next == ABOVE && trial_next != 6'd63)
       trial_next = trial_next + 6'd1;
+    if (search_next && phase_next == BELOW && trial_next != 6'd0)
+      trial_next = trial_next - 6'd1;
   end
 
   always_ff @(posedge clk or negedge en) begin
@@ -236,9 +241,9 @@ module cal_ctrl (
       hold_hp   <= !(search_next && !lp_next);
       hold_lp   <= !(search_next && lp_next);
       sense_on  <= search_next;
-      half_hp   <= hp_on_next && state_next == DONE;
+      half_hp   <= hp_on_next && (state_next == DONE || (check_next && !lp_next));
       code_hp   <= !hp_on_next ? 6'd0 : search_next ? trial_next : result_hp_next;
-      half_lp   <= lp_on_next && state_next == DONE;
+      half_lp   <= lp_on_next && (state_next == DONE || (check_next && lp_next));
       code_lp   <= !lp_on_next ? 6'd0 : search_next ? trial_next : result_lp_next;
       bypass_hp <= hp_gate_next && (search_next || hp_off);
       bypass_lp <= lp_gate_next && (search_next || lp_off);

@@ -23,11 +23,13 @@ proc dac_lp {code} {
     expr {0.50 + 0.0025 * $code}
 }
 
-# run log of the deck, with an optional number of DAC points
+# run log of the deck, with an optional number of DAC codes, each with the half element off and on
 proc run_log {{points 64}} {
     set text ""
     for {set code 0} {$code < $points} {incr code} {
+        set half [expr {$code + 0.5}]
         append text "dac_point hp $code [dac $code]\ndac_point lp $code [dac_lp $code]\n"
+        append text "dac_point hp $half [dac $half]\ndac_point lp $half [dac_lp $half]\n"
     }
     append text "settled_window hp 12e-6 13e-6\nsettled_window lp 17e-6 18e-6\nmode_change 14e-6\n"
     return $text
@@ -35,8 +37,9 @@ proc run_log {{points 64}} {
 
 # Samples every 50 ns (index n). A digital edge at n is written as two rows at the same time,
 # the level before and the level after, so every crossing falls exactly on n.
-set hp_codes {32 48 40 36 34 33 33 33}
-set lp_codes {32 16 24 28 30 31 31 31}
+# the last two strobes of each search read one code up and one down with the half element on
+set hp_codes {32 48 40 36 34 33 34.5 32.5}
+set lp_codes {32 16 24 28 30 31 32.5 30.5}
 set hp_offsets {0.2 0.05 -0.05 0.05 0.05 -0.05 0.05 0.05}
 set lp_offsets {0.02 0.02 -0.02 0.02 0.02 -0.1 0.02 0.02}
 
@@ -150,9 +153,10 @@ if {[catch {post [run_log] [wave]} figures]} {
 # missing and garbled inputs
 fails "no wave table" {post [run_log] ""} "*cal: settle: no table*"
 fails "no run log" {post "" [wave] [run_log]} "*run.log*"
-fails "63 DAC points" {post [run_log 63] [wave]} "*63 DAC codes*"
+fails "63 DAC points" {post [run_log 63] [wave]} "*126 DAC levels*"
+fails "no half levels" {post [run_log] [wave] [regsub -all -line {^dac_point \w+ \d+\.5 .*$} [run_log] ""]} "*64 DAC levels*"
 fails "DAC point of no cell" {post [run_log] [wave] "dac_point mid 0 0.5\n"} "*unreadable DAC point*"
-fails "no LP levels" {post [run_log] [wave] [regsub -all -line {^dac_point lp .*$} [run_log] ""]} "*lp settle: 0 DAC codes*"
+fails "no LP levels" {post [run_log] [wave] [regsub -all -line {^dac_point lp .*$} [run_log] ""]} "*lp settle: 0 DAC levels*"
 fails "no MODE change" {post [string map {mode_change other} [run_log]] [wave]} "*no MODE change*"
 fails "seven strobes a search" {post [run_log] [wave 7]} "*strobes 7 and 7 of 14*"
 fails "garbled wave" {post [run_log] [string map {"\n0.0 0.0 " "\n0.0 nan "} [wave]]} "*not a number*"

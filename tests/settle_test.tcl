@@ -31,15 +31,16 @@ check "falls are not rises" [near [lindex $falls 0] 0.775e-6 1e-12]
 check "rises after a time" [expr {[llength [settle::crossings $times $strobe 0.6 rise 1e-6]] == 1}]
 fails "unknown direction" {settle::crossings $times $strobe 0.6 up} "*neither*"
 
-# residual against the settled DAC voltage, 2.5 mV a code with code 32 at 0.6 V
-proc dac_points {shift_33} {
+# residual against the settled DAC voltage, 2.5 mV a code with code 32 at 0.6 V, and the half
+# element 1.3 mV (0.52 LSB)
+proc dac_points {shift_33 {half 0.0013}} {
     set points {}
     for {set code 0} {$code < 64} {incr code} {
         set volts [expr {0.52 + 0.0025 * $code}]
         if {$code == 33} {
             set volts [expr {$volts + $shift_33}]
         }
-        lappend points $code $volts
+        lappend points $code $volts [expr {$code + 0.5}] [expr {$volts + $half}]
     }
     return $points
 }
@@ -58,17 +59,33 @@ set later [expr {$second + 8.0}]
 check "worst, second strobe larger" [near [settle::residual_lsb $times $node $codes $rises $shifted] $later 0.05]
 check "worst, second larger reversed" [near [settle::residual_lsb $times $node $codes [lreverse $rises] $shifted] $later 0.05]
 fails "no strobe" {settle::residual_lsb $times $node $codes {} $dac} "*no strobe*"
-fails "63 DAC points" {settle::dac_table [lrange [dac_points 0.0] 0 end-2]} "*63 DAC codes*"
+fails "63 DAC points" {settle::dac_table [lrange [dac_points 0.0] 0 end-2]} "*127 DAC levels*"
+set whole {}
+foreach {code volts} [dac_points 0.0] {
+    if {$code == int($code)} {
+        lappend whole $code $volts
+    }
+}
+fails "no half levels" {settle::dac_table $whole} "*64 DAC levels*"
+fails "quarter code" {settle::dac_table [lreplace [dac_points 0.0] 2 2 0.25]} "*unreadable*"
 fails "garbled DAC point" {settle::dac_table [lreplace [dac_points 0.0] 5 5 x]} "*unreadable*"
 set falling {}
 foreach {code volts} [dac_points 0.0] {
     lappend falling $code [expr {-$volts}]
 }
 fails "falling DAC" {settle::dac_table $falling} "*falls*"
-fails "code given twice" {settle::dac_table [lreplace [dac_points 0.0] 10 10 4]} "*63 DAC codes*"
+fails "code given twice" {settle::dac_table [lreplace [dac_points 0.0] 20 20 4]} "*127 DAC levels*"
 fails "code beyond 63" {settle::dac_table [concat [dac_points 0.0] {64 0.68}]} "*unreadable*"
 set wild [lrepeat [llength $codes] 70]
 fails "code outside the DAC table" {settle::residual_lsb $times $node $wild $rises $dac} "*outside the DAC table*"
+
+# a strobe with the half element on is judged against the half level, not the code below or above
+set half_codes [lmap code $codes {expr {$code + 0.5}}]
+set half_node [lmap volts $node {expr {$volts + 0.0013}}]
+check "residual at a half code" [near [settle::residual_lsb $times $half_node $half_codes [lrange $rises 0 0] $dac] $first 0.05]
+set unequal [settle::dac_table [dac_points 0.0 0.0025]]
+check "half level read from its own table" \
+    [near [settle::residual_lsb $times $half_node $half_codes [lrange $rises 0 0] $unequal] [expr {$first + 0.48}] 0.05]
 fails "strobe before the table" {settle::residual_lsb $times $node $codes {-1e-6} $dac} "*outside the table*"
 
 # switch-on: a step to 16 mA at 0.1 us with 30% overshoot decaying in 100 ns

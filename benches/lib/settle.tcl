@@ -127,20 +127,21 @@ proc settle::average {times values from to} {
     expr {$sum / ($to - $from)}
 }
 
-# settled DAC voltage of each code from a list of code and volts pairs
+# Settled DAC voltage of each code, with the half element off (code n) and on (code n + 0.5),
+# from a list of code and volts pairs. The table is keyed by twice the code.
 proc settle::dac_table {points} {
     set table [dict create]
     foreach {code volts} $points {
-        if {![string is integer -strict $code] || $code < 0 || $code > 63
-                || ![string is double -strict $volts]} {
+        if {![string is double -strict $code] || $code < 0 || $code > 63.5
+                || 2.0 * $code != round(2.0 * $code) || ![string is double -strict $volts]} {
             error "settle: unreadable DAC point '$code $volts'"
         }
-        dict set table $code $volts
+        dict set table [expr {round(2.0 * $code)}] $volts
     }
-    if {[dict size $table] != 64} {
-        error "settle: [dict size $table] DAC codes, 64 expected"
+    if {[dict size $table] != 128} {
+        error "settle: [dict size $table] DAC levels, 128 expected (64 codes, half element off and on)"
     }
-    set lsb [expr {([dict get $table 63] - [dict get $table 0]) / 63.0}]
+    set lsb [expr {([dict get $table 126] - [dict get $table 0]) / 63.0}]
     if {$lsb <= 0} {
         error "settle: DAC output falls with the code"
     }
@@ -148,18 +149,20 @@ proc settle::dac_table {points} {
     return $table
 }
 
-# largest distance, in LSB, between the node at each strobe and the settled value of the code then applied
+# largest distance, in LSB, between the node at each strobe and the settled value of the code then
+# applied, the half element counted as half a code
 proc settle::residual_lsb {times node codes strobes dac} {
     if {[llength $strobes] == 0} {
         error "settle: no strobe"
     }
     set worst 0.0
     foreach t $strobes {
-        set code [expr {round([settle::at $times $codes $t])}]
-        if {![dict exists $dac $code]} {
-            error "settle: code $code at $t outside the DAC table"
+        set level [settle::at $times $codes $t]
+        set key [expr {round(2.0 * $level)}]
+        if {![dict exists $dac $key] || $key eq "lsb"} {
+            error "settle: code $level at $t outside the DAC table"
         }
-        set residual [expr {abs([settle::at $times $node $t] - [dict get $dac $code]) / [dict get $dac lsb]}]
+        set residual [expr {abs([settle::at $times $node $t] - [dict get $dac $key]) / [dict get $dac lsb]}]
         set worst [expr {max($worst, $residual)}]
     }
     return $worst

@@ -157,15 +157,30 @@ module cal_ctrl_tb;
     return lp ? lp_table[index] : hp_table[index];
   endfunction
 
+  // the six bits are read with the half element off, then the final code one up and one down with it on
+  task automatic check_reading(input int index, input logic [5:0] code, input logic half,
+                               input logic [5:0] result, input string which);
+    if (index < 6)
+      check(half === 1'b0, $sformatf("%s bit %0d read with the half element off", which, 5 - index));
+    else if (index == 6 && result != 6'd63)
+      check(half === 1'b1 && code == result + 6'd1,
+            $sformatf("%s check at code + 1 with half, saw %0d and %b", which, code, half));
+    else if (index == 7 && result != 6'd0)
+      check(half === 1'b1 && code == result - 6'd1,
+            $sformatf("%s check at code - 1 with half, saw %0d and %b", which, code, half));
+  endtask
+
   always @(posedge strobe) begin
     realtime since;
     since = $realtime - phase_start;
     if (hp_on === 1'b1 && hp_strobes < STROBES) begin
+      check_reading(hp_strobes, code_hp, half_hp, dut.result_hp, "HP");
       check(since > settle_halves(0, hp_strobes) * PERIOD / 2.0 - 2.0,
             $sformatf("HP strobe %0d after %0.0f ns, expected %0.0f", hp_strobes + 1, since,
                       settle_halves(0, hp_strobes) * PERIOD / 2.0));
       hp_strobes++;
     end else if (lp_on === 1'b1 && lp_strobes < STROBES) begin
+      check_reading(lp_strobes, code_lp, half_lp, dut.result_lp, "LP");
       check(since > settle_halves(1, lp_strobes) * PERIOD / 2.0 - 2.0,
             $sformatf("LP strobe %0d after %0.0f ns, expected %0.0f", lp_strobes + 1, since,
                       settle_halves(1, lp_strobes) * PERIOD / 2.0));
@@ -207,8 +222,8 @@ module cal_ctrl_tb;
       check(hold_hp === 1'b1 && hold_lp === 1'b1 && sense_on === 1'b0 && strobe === 1'b0,
             "replicas held and sense off after ready");
     else
-      check(hold_hp === !hp_on && hold_lp === !lp_on && half_hp === 1'b0 && half_lp === 1'b0,
-            "only the cell under calibration on before ready");
+      check(hold_hp === !hp_on && hold_lp === !lp_on && (half_hp === 1'b0 || hp_on === 1'b1)
+            && (half_lp === 1'b0 || lp_on === 1'b1), "only the cell under calibration on before ready");
     if (err === 1'b1)
       check(ready === 1'b1 && hp_on === 1'b0 && lp_on === 1'b0 && hp_off === 1'b1 && lp_off === 1'b1,
             "both cells off with err");
@@ -315,6 +330,23 @@ module cal_ctrl_tb;
     wait_ready();
     check(dut.doubt === 1'b0, "both final-code checks pass");
     check_result(hp_code, lp_code, mode_value, 1'b1);
+    end_case();
+  endtask
+
+  task automatic boundary_case(input string name, input bit lp, input real first, input real moved);
+    int code;
+    begin_case(name);
+    set_loop(lp ? 30.3 : first, lp ? first : 30.3);
+    code = ideal_code(first, lp ? LP_STEP : HP_STEP);
+    start(1'b1);
+    after_edge(lp ? 32 : 20);
+    check((lp ? code_lp : code_hp) == code + 1, "first check under way when the threshold moves");
+    if (lp) centre_lp = moved;
+    else    centre_hp = moved;
+    wait_ready();
+    check_result(lp ? ideal_code(30.3, HP_STEP) : code, lp ? code : ideal_code(30.3, LP_STEP), 1'b1, 1'b0);
+    check($itor(code) + 0.5 - moved <= 1.0 && moved - $itor(code) - 0.5 <= 1.0,
+          $sformatf("code %0d with half within one LSB of the moved threshold %0.2f", code, moved));
     end_case();
   endtask
 
@@ -692,7 +724,7 @@ module cal_ctrl_tb;
     switch_exact(1'b0, hp_code, lp_code);
     end_case();
 
-    // the checks at code + 1 and at code pass here, so err comes from the code alone
+    // the checks at code + 1.5 and code - 0.5 pass here, so err comes from the code alone
     rail_case("HP code 0 raises err", 0.8, 30.4, 1'b1, 0, ideal_code(30.4, LP_STEP));
     rail_case("HP code 63 raises err", 63.8, 30.4, 1'b1, 63, ideal_code(30.4, LP_STEP));
     rail_case("LP code 0 raises err", 30.4, 0.8, 1'b0, ideal_code(30.4, HP_STEP), 0);
@@ -701,25 +733,33 @@ module cal_ctrl_tb;
     calibration_case("codes 1 and 62 keep err low", 1.8, 62.8, 1'b1);
     calibration_case("codes 62 and 1 keep err low", 62.8, 1.8, 1'b0);
 
-    begin_case("replica weaker at the HP code plus one raises err");
+    begin_case("replica weaker at the HP code plus 1.5 raises err");
     set_loop(33.4, 27.9);
     start(1'b1);
     after_edge(20);
-    check(code_hp == ideal_code(33.4, HP_STEP) + 1, "HP check at code + 1 from edge 20");
+    check(code_hp == ideal_code(33.4, HP_STEP) + 1 && half_hp === 1'b1, "HP check at code + 1.5 from edge 20");
     centre_hp = 35.0;
     wait_ready();
     check_result(ideal_code(33.4, HP_STEP), ideal_code(27.9, LP_STEP), 1'b1, 1'b1);
     end_case();
 
-    begin_case("replica stronger at the HP code raises err");
+    begin_case("replica stronger at the HP code less 0.5 raises err");
     set_loop(33.4, 27.9);
     start(1'b1);
     after_edge(22);
-    check(code_hp == ideal_code(33.4, HP_STEP), "HP check at the code from edge 22");
+    check(code_hp == ideal_code(33.4, HP_STEP) - 1 && half_hp === 1'b1, "HP check at code - 0.5 from edge 22");
     centre_hp = 32.0;
     wait_ready();
     check_result(ideal_code(33.4, HP_STEP), ideal_code(27.9, LP_STEP), 1'b1, 1'b1);
     end_case();
+
+    // The threshold moves by 0.02 LSB across a code boundary after bit 0 was decided on it, as a
+    // settling residual or latch noise can. No check reads that boundary code again, so the code
+    // stays within one of the moved threshold and err stays low.
+    boundary_case("HP bit 0 kept, threshold then just below its code", 0, 33.01, 32.99);
+    boundary_case("HP bit 0 dropped, threshold then just above the next code", 0, 32.99, 33.01);
+    boundary_case("LP bit 0 kept, threshold then just below its code", 1, 27.01, 26.99);
+    boundary_case("LP bit 0 dropped, threshold then just above the next code", 1, 26.99, 27.01);
 
     begin_case("READY timing");
     set_loop(32.5, 32.5);

@@ -45,11 +45,11 @@ VPA is the winding's centre tap, where both drains' even harmonics meet. The mac
 | EN | input | V12 | low resets; the rising edge starts calibration. Raise EN only once VPA and V12 are within their ranges; a search during a supply ramp can end with ERR. |
 | MODE | input | V12 | 1 selects HP, 0 selects LP; read once READY is high |
 | READY | output | V12 | high once both calibrations are complete |
-| ERR | output | V12 | high when a search ended on code 0 or 63, or the replica read wrong at the final code |
+| ERR | output | V12 | high when a search ended on code 0 or 63, or the replica read wrong one code above or below the final code |
 
 ## Operation
 
-After EN rises and passes a two-stage synchroniser, the HP cell and its replica are released and the HP code is searched MSB first, with RF idle. Each code changes on a rising clock edge, and the comparator is strobed on the falling edge in the last cycle of the phase. The HP phases are longer because its gate bias settles through 2 x 20 pF. A bit is kept while the replica current is below IREF. After the sixth bit the replica is read at the final code plus one, where it must be above IREF, and at the final code, where it must be below, and ERR rises if either reading is wrong. The half-weight element is switched on at READY, which centres the quiescent current within half an LSB. The LP search follows with shorter phases.
+After EN rises and passes a two-stage synchroniser, the HP cell and its replica are released and the HP code is searched MSB first, with RF idle. Each code changes on a rising clock edge, and the comparator is strobed on the falling edge in the last cycle of the phase. The HP phases are longer because its gate bias settles through 2 x 20 pF. A bit is kept while the replica current is below IREF. After the sixth bit the half-weight element is switched on and the replica is read twice more, one code above the final code, where it must be above IREF, and one code below it, where it must be below. ERR rises if either reading is wrong. The threshold lies between the final code and the next, so each of these readings is at least half an LSB from it, and neither a settling residual nor comparator noise at the code boundary on which bit 0 was decided can raise ERR. A threshold that has moved by more than 1.5 LSB since the search always raises it, and a calibration that ends without ERR leaves the quiescent current within one LSB of its threshold at the time of the checks. The half-weight element stays on from READY, which centres the quiescent current within half an LSB of the threshold that the search found. The LP search follows with shorter phases.
 
 | Phase | HP cycles | LP cycles |
 |---|---|---|
@@ -57,8 +57,8 @@ After EN rises and passes a two-stage synchroniser, the HP cell and its replica 
 | bit 5 | 4 | 2 |
 | bits 4 and 3 | 3 each | 1 each |
 | bits 2 to 0 | 2 each | 1 each |
-| check at code + 1 | 2 | 1 |
-| check at code | 2 | 1 |
+| check at code + 1.5 (code + 1, half-weight element on) | 2 | 1 |
+| check at code - 0.5 (code - 1, half-weight element on) | 2 | 1 |
 
 READY rises 34 clock edges after EN (16.9 us at 2 MHz), and the cell that MODE selects is switched on with its stored code. A cell is switched on in three steps, at READY and at every change of MODE. Its driver slice wakes one cycle ahead while its gate switch still holds the gate at VSS, and the slice header turns on through a resistor so that the coupling capacitor pushes no more current than the held switch can sink. The gate switch is then released, and for that first cycle the two 5 kohm gate feeds are shorted, so the gates charge through the DAC resistor alone. RF must not be applied before the cycle after release, and the HP output reaches its settled level about 1 us after release.
 
@@ -73,9 +73,10 @@ The gate bias recovers from the rectification of a burst's first cycles in about
 | Either code ends at 0 or 63 | ERR rises and both cells stay off until EN falls, because the bias cannot be trusted. |
 | MODE changed during calibration | Ignored. The cell switched on at READY is the one MODE selects two clock edges before READY. |
 | MODE changed after READY | Break-before-make: both gates are held for exactly one cycle while the new slice wakes, then the new gate is released with its stored code and its feeds shorted for one cycle. |
-| Replica reads wrong at the final code, for example because VPA was still rising during the search | ERR rises and both cells stay off until EN falls. |
+| Replica reads wrong one code above or below the final code, for example because VPA was still rising during the search | ERR rises and both cells stay off until EN falls. |
+| Threshold on a code boundary at a steady supply | The search ends on either code of the boundary and ERR stays low (cal_step rows at tt, VPA stepped by 0.1 mV across the HP boundary near 1.7796 V). |
 
-The logic testbench runs each of these conditions as its own case (35 cases, logic bench, Icarus).
+The logic testbench runs each of these conditions as its own case (39 cases, logic bench, Icarus).
 
 ## Electrical characteristics
 
@@ -169,7 +170,7 @@ The calibration logic (rtl/cal_ctrl.sv) is synthesised and placed and routed wit
 | Worst slack, slow corner (1.08 V, 125 C), 5% derate | 0.432 ns | flow, CI run |
 | Worst slack, fast corner (1.32 V, -40 C), 5% derate | 0.148 ns | flow, CI run |
 | Violations after detailed routing | 0 | flow, CI run |
-| Testbench cases, failures, unknown outputs after reset | 35, 0, 0 | logic, CI run |
+| Testbench cases, failures, unknown outputs after reset | 39, 0, 0 | logic, CI run |
 
 ## Envelope model
 
