@@ -103,5 +103,21 @@ foreach cell 1 0
   echo "{$tag}_drain_x_ohm = $&drain_x"
   echo "{$tag}_drain_resonance_ghz = $&fres_ghz"
 end
+
+* each winding section's Q at 1.8 GHz, from its inductance and series resistor as simulated
+let q_min = 1e9
+let q_max = 0
+foreach section 1 2 3 4 5 6
+  let q = 2*pi*1.8e9*@l.xbare.l{$section}[inductance]/@r.xbare.r{$section}[resistance]
+  if q lt q_min
+    let q_min = q
+  end
+  if q gt q_max
+    let q_max = q
+  end
+  echo "section{$section}_q = $&q"
+end
+echo "section_q_min = $&q_min"
+echo "section_q_max = $&q_max"
 .endc
 .end
