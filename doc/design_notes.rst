@@ -499,3 +499,10 @@ Calibration ERR at a code boundary
 At tt with VPA at 1.7796 V, a legal and steady supply, the calibration ended with ERR high and both cells off (0.031 mA in each mode), while 1.7795 V gave HP code 33 (16.34 mA) and 1.7797 V code 32 (15.72 mA) without ERR (`signoff sim` of cal at each step on 2ef9542, extracted core and clamp). The HP threshold at 1.7796 V lies within a few hundredths of an LSB of the boundary between codes 32 and 33. The search ended with a final-code check at code + 1, where the replica had to read above IREF, and one at the final code, where it had to read below. Whichever way bit 0 went, one of the two checks read again the very code on which bit 0 had been decided, and a replica that moves by 1 to 2% of an LSB between the two readings, well inside the quarter-LSB settling budget, or comparator noise, turns that reading the other way.
 
 The checks now run with the half-weight element on, at code + 1.5 and code - 0.5. The threshold lies between the final code and the next, so neither reading comes within half an LSB of it, and a calibration that passes both leaves its current within one LSB of the threshold at the time of the checks. The same steps then end without ERR, with code 33 at 1.7794 and 1.7795 V and code 32 from 1.7796 to 1.7798 V, at 15.72 to 16.34 mA (HP) and 3.98 mA (LP), and the tt figures of cal are unchanged (15.92 and 4.03 mA, residuals at the strobes 0.009 and 0.029 LSB; `signoff sim` of cal at tt on the mended tree). The DAC level deck now also sweeps each DAC with its half-weight element on, so that the residuals of the two checks are read against their own settled levels. With VPA rising from 0 to 1.8 V between 2 and 7 us after EN (cal_vpa at tt, mended tree) the calibration ends without ERR on codes 32 and 37, at 15.92 and 4.03 mA; cal_vpa was not run at the other corners. The cal rows cal_step_err, cal_step_iq_hp and cal_step_iq_lp keep the steps, and the logic testbench moves the threshold by 0.02 LSB across a code boundary after bit 0 in each search and each direction.
+
+Winding sections at Q of 7
+--------------------------
+
+Every section of the autotransformer had Q of 7.0 at 1.8 GHz, not 10: the two 1.693 nH primary sections carried 2.74 ohm and the four 3.2 pH sections 5.17 mohm (tap_z, `signoff sim` at tt on f6d7654, section1_q to section6_q 7.00, 7.00, 6.99, 6.99, 7.00, 7.00). When the winding was retuned from 4.57 to 3.20 pH per turn squared, the inductors were scaled and the series resistors of the old inductors were kept, and no bench printed a section's Q. The quiescent-current probe of the benches reads each primary half across its series resistor, so it carried the same 2.74 ohm.
+
+Each inductor and resistor of the winding is now written from the turns, the inductance per turn squared, the frequency and Q (R = 2 pi f L / Q, 1.915 ohm and 3.62 mohm), so that a retuning carries the resistors, and the probe's resistance is the same formula for the primary, which a unit test holds equal to the schematic's. tap_z prints Q of 10.00 for every section, and the rows winding_q_low and winding_q_high keep it. With nothing else changed (`signoff sim` of each bench on the mended tree, extracted core and clamp): hp_pae at tt gives 14.75 dBm and 20.19% (14.59 dBm and 19.41% before, CI run of 583ce6d) and at ss_hot 10.47% (10.13%), lp_pae at tt 10.34% (9.98%), the LP output with +12 dBm available at ss_cold 9.95 dBm (9.82 dBm, still short of 10 dBm), chip at tt 14.59 dBm (14.49 dBm), the model's P1dB at tt 15.37 dBm (15.13 dBm) with model_agreement 0.149 dB, the sweep's saturated output at tt 17.02 dBm (16.83 dBm), and cal at tt 15.93 and 4.03 mA, as before. The lower loss swings the drains further: the largest sg13_lv stress is 1.352 V at tt, 1.340 V at ss_hot, 1.452 V at ss_cold and 1.449 V at ff_cold (1.35, 1.34, 1.45 and 1.44 V before), and the largest sg13_hv stress 2.18 V at tt, 2.18 V at ss_hot, 2.20 V at ss_cold and 2.22 V at ff_cold, each within its rating.

@@ -51,7 +51,7 @@ proc reading {values name} {
     dict get $values $name
 }
 
-# hand values: 1.8 V over 2.74 ohm plus the load of each half
+# hand values: 1.8 V over 1.91451 ohm plus the load of each half
 if {[catch {simulate [case iq_probe.sp]} values]} {
     check "deck runs: $values" 0
 } else {
@@ -79,14 +79,56 @@ proc text_of {path} {
     close $channel
     return $text
 }
+# A SPICE expression of numbers with scale suffixes, atan and the names in values, evaluated in Tcl
+proc spice_eval {expression values} {
+    set scales {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+    set text [string tolower [string trim $expression "'\"{} "]]
+    set out ""
+    foreach token [regexp -all -inline {[0-9.]+(?:e[-+]?[0-9]+)?[a-z]*|[a-z_][a-z_0-9]*|\*\*|[-+*/()]} $text] {
+        if {[regexp {^([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $token -> number suffix]} {
+            if {$suffix eq ""} {
+                append out $number
+            } elseif {[dict exists $scales $suffix]} {
+                append out "($number*[dict get $scales $suffix])"
+            } else {
+                error "unknown scale '$suffix' in '$expression'"
+            }
+        } elseif {$token eq "atan"} {
+            append out "atan"
+        } elseif {[regexp {^[a-z_]} $token]} {
+            if {![dict exists $values $token]} {
+                error "unknown name '$token' in '$expression'"
+            }
+            append out "([dict get $values $token])"
+        } else {
+            append out $token
+        }
+    }
+    expr "double($out)"
+}
+check "scaled number" [near [spice_eval 3.2p {}] 3.2e-12 1e-24]
+check "power and atan" [near [spice_eval {'8*atan(1)*n**2'} {n 3}] [expr {18 * acos(-1)}] 1e-9]
+fails "unknown name" {spice_eval {'2*x'} {}} "*unknown name*"
+
 set probe [text_of [file join $root benches lib iq_probe.spice]]
 set schematic [text_of [file join $root xschem autotransformer.sch]]
+set winding {}
+check "winding parameters given" [regexp {value="\.param ([^"]*)"} $schematic -> parameters]
+if {[info exists parameters]} {
+    foreach pair $parameters {
+        lassign [split $pair =] name value
+        dict set winding $name [spice_eval $value {}]
+    }
+}
 check "probe resistance given" [regexp -line {^\.subckt iq_probe .* rprimary=(\S+)$} $probe -> rprimary]
 foreach name {R3 R4} {
     check "$name of the autotransformer equals rprimary" \
-        [expr {[regexp "name=$name value=(\\S+) " $schematic -> value] && [info exists rprimary]
-               && $value == $rprimary}]
+        [expr {[regexp "name=$name value=\"(\[^\"\]+)\"" $schematic -> value] && [info exists rprimary]
+               && ![catch {spice_eval $value $winding} section] && ![catch {spice_eval $rprimary {}} probe_ohm]
+               && abs($section - $probe_ohm) < 1e-9 * $section}]
 }
+check "primary section at Q of 10" [expr {[info exists probe_ohm]
+    && abs(2 * acos(-1) * 1.8e9 * 23 * 23 * 3.2e-12 / 10 - $probe_ohm) < 1e-9}]
 
 # every bench reads the centre tap, both halves across R3 and R4, and the P tap, in port order
 foreach path [concat [glob [file join $root benches *.sp]] [list [file join $root benches analog_harness.spice]]] {

@@ -14,47 +14,48 @@ C {iopin.sym} -400 -60 0 0 {name=p7 lab=VPA}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VSS}
 T {the hp load is (23/25)^2 x 50 = 42 ohm and the lp load (24/25)^2 x 50 = 46 ohm, because at 33 ohm the hp drain swing was too small for the efficiency rows} -400 130 0 0 0.3 0.3 {}
 T {one winding, sections of 23 : 1 : 1 turns a half, 3.20 pH per turn squared} -400 40 0 0 0.3 0.3 {}
-T {series resistors give Q of 10 at 1.8 GHz and carry the drain current} -400 70 0 0 0.3 0.3 {}
+C {code.sym} 700 200 0 0 {name=WINDING only_toplevel=false value=".param l_turn=3.2p n_p=23 n_s=1 n_t=1 f_q=1.8g q_w=10 twopi=8*atan(1)"}
+T {each series resistor is 2 pi f L / Q of its own section, Q of 10 at 1.8 GHz, and carries the drain current} -400 70 0 0 0.3 0.3 {}
 T {the sections are written in winding order from OUT_N to OUT_P, so every k is positive} -400 100 0 0 0.3 0.3 {}
-C {ind.sym} 0 0 0 0 {name=L1 value=3.2p m=1}
+C {ind.sym} 0 0 0 0 {name=L1 value="'n_t**2*l_turn'" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=p11 lab=OUT_N}
 C {lab_pin.sym} 0 30 0 0 {name=p12 lab=n1}
-C {res.sym} 60 0 0 0 {name=R1 value=5.17m m=1}
+C {res.sym} 60 0 0 0 {name=R1 value="'twopi*f_q*n_t**2*l_turn/q_w'" m=1}
 C {lab_pin.sym} 60 -30 0 1 {name=p13 lab=n1}
 C {lab_pin.sym} 60 30 0 1 {name=p14 lab=WTAP_LP_N}
 T {tertiary, 1 turn} 100 0 0 0 0.3 0.3 {}
-C {ind.sym} 0 120 0 0 {name=L2 value=3.2p m=1}
+C {ind.sym} 0 120 0 0 {name=L2 value="'n_s**2*l_turn'" m=1}
 C {lab_pin.sym} 0 90 0 0 {name=p21 lab=WTAP_LP_N}
 C {lab_pin.sym} 0 150 0 0 {name=p22 lab=n2}
-C {res.sym} 60 120 0 0 {name=R2 value=5.17m m=1}
+C {res.sym} 60 120 0 0 {name=R2 value="'twopi*f_q*n_s**2*l_turn/q_w'" m=1}
 C {lab_pin.sym} 60 90 0 1 {name=p23 lab=n2}
 C {lab_pin.sym} 60 150 0 1 {name=p24 lab=WTAP_HP_N}
 T {secondary, 1 turn} 100 120 0 0 0.3 0.3 {}
-C {ind.sym} 0 240 0 0 {name=L3 value=1.693n m=1}
+C {ind.sym} 0 240 0 0 {name=L3 value="'n_p**2*l_turn'" m=1}
 C {lab_pin.sym} 0 210 0 0 {name=p31 lab=WTAP_HP_N}
 C {lab_pin.sym} 0 270 0 0 {name=p32 lab=n3}
-C {res.sym} 60 240 0 0 {name=R3 value=2.74 m=1}
+C {res.sym} 60 240 0 0 {name=R3 value="'twopi*f_q*n_p**2*l_turn/q_w'" m=1}
 C {lab_pin.sym} 60 210 0 1 {name=p33 lab=n3}
 C {lab_pin.sym} 60 270 0 1 {name=p34 lab=CTAP}
 T {primary, 23 turns} 100 240 0 0 0.3 0.3 {}
-C {ind.sym} 0 360 0 0 {name=L4 value=1.693n m=1}
+C {ind.sym} 0 360 0 0 {name=L4 value="'n_p**2*l_turn'" m=1}
 C {lab_pin.sym} 0 330 0 0 {name=p41 lab=CTAP}
 C {lab_pin.sym} 0 390 0 0 {name=p42 lab=n4}
-C {res.sym} 60 360 0 0 {name=R4 value=2.74 m=1}
+C {res.sym} 60 360 0 0 {name=R4 value="'twopi*f_q*n_p**2*l_turn/q_w'" m=1}
 C {lab_pin.sym} 60 330 0 1 {name=p43 lab=n4}
 C {lab_pin.sym} 60 390 0 1 {name=p44 lab=WTAP_HP_P}
 T {primary, 23 turns} 100 360 0 0 0.3 0.3 {}
-C {ind.sym} 0 480 0 0 {name=L5 value=3.2p m=1}
+C {ind.sym} 0 480 0 0 {name=L5 value="'n_s**2*l_turn'" m=1}
 C {lab_pin.sym} 0 450 0 0 {name=p51 lab=WTAP_HP_P}
 C {lab_pin.sym} 0 510 0 0 {name=p52 lab=n5}
-C {res.sym} 60 480 0 0 {name=R5 value=5.17m m=1}
+C {res.sym} 60 480 0 0 {name=R5 value="'twopi*f_q*n_s**2*l_turn/q_w'" m=1}
 C {lab_pin.sym} 60 450 0 1 {name=p53 lab=n5}
 C {lab_pin.sym} 60 510 0 1 {name=p54 lab=WTAP_LP_P}
 T {secondary, 1 turn} 100 480 0 0 0.3 0.3 {}
-C {ind.sym} 0 600 0 0 {name=L6 value=3.2p m=1}
+C {ind.sym} 0 600 0 0 {name=L6 value="'n_t**2*l_turn'" m=1}
 C {lab_pin.sym} 0 570 0 0 {name=p61 lab=WTAP_LP_P}
 C {lab_pin.sym} 0 630 0 0 {name=p62 lab=n6}
-C {res.sym} 60 600 0 0 {name=R6 value=5.17m m=1}
+C {res.sym} 60 600 0 0 {name=R6 value="'twopi*f_q*n_t**2*l_turn/q_w'" m=1}
 C {lab_pin.sym} 60 570 0 1 {name=p63 lab=n6}
 C {lab_pin.sym} 60 630 0 1 {name=p64 lab=OUT_P}
 T {tertiary, 1 turn} 100 600 0 0 0.3 0.3 {}

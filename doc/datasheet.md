@@ -17,6 +17,8 @@ Each cell is a common-source sg13_lv array under an sg13_hv cascode, driven thro
 
 The inner node of each cell (the common-source drain) has a PMOS clamp to VSS beside the core. Its gate rests at 10/11 of V12, so it is off at every operating point, and under drive a detector pulls it to one threshold above the node's trough, so that it sinks the cascode's current only at the drain peaks. This keeps every sg13_lv device within 1.5 V at 2.0 V and +6 dBm available at every corner, and into a 2:1 VSWR at tt, the only corner where that was run.
 
+The autotransformer lies outside the drawn core and is simulated as six lumped sections, 23, 1 and 1 turns a half at 3.20 pH per turn squared, with k of 0.75 between every pair. Each section's series resistor is 2 pi f L / Q of its own inductance at Q of 10 and 1.8 GHz (1.915 ohm on each 1.693 nH primary section), and tap_z prints each section's Q.
+
 VPA is the winding's centre tap, where both drains' even harmonics meet. The macro terminates it at the second harmonic with a 6 pF trap to VSS and carries its own 60 pF of decoupling behind a 40 ohm damping resistor, so the trap does not ring with the bond wire near the carrier. Every figure below assumes VPA reaches the pad through a 1 nH bond wire with 0.1 ohm and a 0.3 pF pad from a stiff supply. Decoupling added on the pad itself forms a tank with the trap and was not simulated, so it belongs on the board.
 
 ## Operating conditions
