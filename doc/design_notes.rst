@@ -505,4 +505,4 @@ Winding sections at Q of 7
 
 Every section of the autotransformer had Q of 7.0 at 1.8 GHz, not 10: the two 1.693 nH primary sections carried 2.74 ohm and the four 3.2 pH sections 5.17 mohm (tap_z, `signoff sim` at tt on f6d7654, section1_q to section6_q 7.00, 7.00, 6.99, 6.99, 7.00, 7.00). When the winding was retuned from 4.57 to 3.20 pH per turn squared, the inductors were scaled and the series resistors of the old inductors were kept, and no bench printed a section's Q. The quiescent-current probe of the benches reads each primary half across its series resistor, so it carried the same 2.74 ohm.
 
-Each inductor and resistor of the winding is now written from the turns, the inductance per turn squared, the frequency and Q (R = 2 pi f L / Q, 1.915 ohm and 3.62 mohm), so that a retuning carries the resistors, and the probe's resistance is the same formula for the primary, which a unit test holds equal to the schematic's. tap_z prints Q of 10.00 for every section, and the rows winding_q_low and winding_q_high keep it. With nothing else changed (`signoff sim` of each bench on the mended tree, extracted core and clamp): hp_pae at tt gives 14.75 dBm and 20.19% (14.59 dBm and 19.41% before, CI run of 583ce6d) and at ss_hot 10.47% (10.13%), lp_pae at tt 10.34% (9.98%), the LP output with +12 dBm available at ss_cold 9.95 dBm (9.82 dBm, still short of 10 dBm), chip at tt 14.59 dBm (14.49 dBm), the model's P1dB at tt 15.37 dBm (15.13 dBm) with model_agreement 0.149 dB, the sweep's saturated output at tt 17.02 dBm (16.83 dBm), and cal at tt 15.93 and 4.03 mA, as before. The lower loss swings the drains further: the largest sg13_lv stress is 1.352 V at tt, 1.340 V at ss_hot, 1.452 V at ss_cold and 1.449 V at ff_cold (1.35, 1.34, 1.45 and 1.44 V before), and the largest sg13_hv stress 2.18 V at tt, 2.18 V at ss_hot, 2.20 V at ss_cold and 2.22 V at ff_cold, each within its rating.
+Each inductor and resistor of the winding is now written from the turns, the inductance per turn squared, the frequency and Q (R = 2 pi f L / Q, 1.915 ohm and 3.62 mohm), so that a retuning carries the resistors, and the probe's resistance is the same formula for the primary, which a unit test holds equal to the schematic's. tap_z prints Q of 10.00 for every section, and the rows winding_q_low and winding_q_high keep it. With nothing else changed (`signoff sim` of each bench on the mended tree, extracted core and clamp): hp_pae at tt gives 14.75 dBm and 20.19% (14.59 dBm and 19.41% before, CI run of 583ce6d) and at ss_hot 10.47% (10.13%), lp_pae at tt 10.34% (9.98%), the LP output with +12 dBm available at ss_cold 9.95 dBm (9.82 dBm, still short of 10 dBm), chip at tt 14.59 dBm (14.49 dBm), the model's P1dB at tt 15.37 dBm (15.13 dBm) with model_agreement 0.149 dB, the sweep's saturated output at tt 17.02 dBm (16.83 dBm), and cal at tt 15.93 and 4.03 mA, as before. The lower loss swings the drains further: the largest sg13_lv stress is 1.352 V at tt, 1.340 V at ss_hot, 1.452 V at ss_cold and 1.449 V at ff_cold (1.35, 1.34, 1.45 and 1.44 V before), and the largest sg13_hv stress 2.18 V at tt, 2.18 V at ss_hot, 2.20 V at ss_cold and 2.22 V at ff_cold, each within its rating. The CI run of 5c70738 gave the same figures at tt, and at ff_cold it puts hp_pae at 25.05% (24.03% before), the first corner at which that row is met. Into a 2:1 VSWR at tt the worst sg13_lv peak is 1.42 V and the worst sg13_hv 2.53 V (stress_vswr, `signoff sim` on 5c70738; 1.41 and 2.46 V before).

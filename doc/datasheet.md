@@ -82,49 +82,51 @@ The logic testbench runs each of these conditions as its own case (39 cases, log
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 583ce6d (the CI run), with the drawn PA core and the drawn inner-node clamp simulated from their extractions and the other blocks from their schematics, unless the last column names another run. The corners are tt (1.8 V, 1.2 V, 27 C), ss_hot (1.6 V, 1.08 V, 105 C, worst-case passives), ss_cold (1.6 V, 1.08 V, -40 C, worst-case passives) and ff_cold (2.0 V, 1.32 V, -40 C, best-case passives). Device stress is judged at 2.0 V and 1.32 V at every corner. HP output and efficiency are the values after the gate bias has recovered from the start of the burst. A figure in bold misses its limit, and every such row stands on the pending list (signoff/pending).
+Every figure below comes from the whole sign-off run of `.ci/run` on a clean clone of commit 5c70738 (the CI run), with the drawn PA core and the drawn inner-node clamp simulated from their extractions and the other blocks from their schematics, unless the last column names another run. The corners are tt (1.8 V, 1.2 V, 27 C), ss_hot (1.6 V, 1.08 V, 105 C, worst-case passives), ss_cold (1.6 V, 1.08 V, -40 C, worst-case passives) and ff_cold (2.0 V, 1.32 V, -40 C, best-case passives). Device stress is judged at 2.0 V and 1.32 V at every corner. HP output and efficiency are the values after the gate bias has recovered from the start of the burst. A figure in bold misses its limit, and every such row stands on the pending list (signoff/pending).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench, view |
 |---|---|---|---|---|---|---|
-| HP output at 0 dBm available, whole macro from EN (main, main_tt) | 14 dBm min | 14.49 dBm | **9.89 dBm** | **13.81 dBm** | 17.49 dBm | chip, extracted core and clamp, logic co-simulated |
-| HP output at 0 dBm available | | 14.59 dBm | 10.10 dBm | 13.91 dBm | 17.57 dBm | hp_pae, extracted core and clamp |
-| HP PAE at 0 dBm available, every rail (hp_pae) | 25% min | **19.41%** | **10.13%** | **21.04%** | **24.03%** | hp_pae, same |
-| HP supply power at 0 dBm available | | 143 mW | 91 mW | 112 mW | 234 mW | hp_pae, same |
-| HP output's second and third harmonics at 0 dBm available | (information) | -39.1, -37.4 dBc | -39.1, -33.9 dBc | -39.2, -31.3 dBc | -42.6, -28.3 dBc | hp_pae, same, read over 180 cycles on 20 ps steps, to about 1 dB |
-| HP output at 1 dB compression (hp_p1db) | 14 dBm min | 15.13 dBm | **10.62 dBm** | **12.74 dBm** | 17.77 dBm | model, extracted core and clamp |
+| HP output at 0 dBm available, whole macro from EN (main, main_tt) | 14 dBm min | 14.59 dBm | **9.90 dBm** | **13.95 dBm** | 17.68 dBm | chip, extracted core and clamp, logic co-simulated |
+| HP output at 0 dBm available | | 14.75 dBm | 10.23 dBm | 14.08 dBm | 17.77 dBm | hp_pae, extracted core and clamp |
+| HP PAE at 0 dBm available, every rail (hp_pae) | 25% min | **20.19%** | **10.47%** | **21.90%** | 25.05% | hp_pae, same |
+| HP supply power at 0 dBm available | | 143 mW | 91 mW | 112 mW | 235 mW | hp_pae, same |
+| HP output's second and third harmonics at 0 dBm available | (information) | -38.9, -35.6 dBc | -39.1, -33.5 dBc | -40.0, -31.0 dBc | -43.4, -29.0 dBc | hp_pae, same, read over 180 cycles on 20 ps steps, to about 1 dB |
+| HP output at 1 dB compression (hp_p1db) | 14 dBm min | 15.37 dBm | **10.76 dBm** | **12.93 dBm** | 18.02 dBm | model, extracted core and clamp |
 | Model against transistors, HP output at 0 dBm available (model_agreement) | 0.5 dB max | 0.15 dB | | | | model against its transistor reference, extracted core and clamp |
 | Largest model error from -12 dBm to 2 dB past P1dB | (project) | 0.15 dB | | | | same |
-| Transistor reference P1dB | (information) | 15.20 dBm | | | | same |
-| LP PAE at 10 dBm output, every rail (lp_pae) | 8% min (12% stretch) | 9.98% | **LP output stops at 6.29 dBm** | **LP output stops at 9.82 dBm** | 11.02% | lp_pae, extracted core and clamp |
-| LP input power for 10 dBm output | | 4.47 dBm | | | 0.84 dBm | lp_pae, same |
-| HP quiescent current after calibration (iq_hp) | 14.72 to 17.28 mA | 15.92 mA | 16.09 mA | 15.88 mA | 16.22 mA | cal, extracted core and clamp, logic co-simulated |
+| Transistor reference P1dB | (information) | 15.41 dBm | | | | same |
+| LP PAE at 10 dBm output, every rail (lp_pae) | 8% min (12% stretch) | 10.34% | **LP output stops at 6.41 dBm** | **LP output stops at 9.95 dBm** | 11.17% | lp_pae, extracted core and clamp |
+| LP input power for 10 dBm output | | 4.20 dBm | | | 0.75 dBm | lp_pae, same |
+| HP quiescent current after calibration (iq_hp) | 14.72 to 17.28 mA | 15.93 mA | 16.09 mA | 15.88 mA | 16.23 mA | cal, extracted core and clamp, logic co-simulated |
 | LP quiescent current after calibration (iq_lp) | 3.68 to 4.32 mA | 4.03 mA | 4.09 mA | 4.09 mA | 3.95 mA | cal, same |
 | HP and LP quiescent current over 20 mismatch samples (iq_hp_mismatch, iq_lp_mismatch) | as above | 15.27 to 16.88 mA, 3.88 to 4.21 mA | | | | cal, same |
 | HP and LP codes | 8 to 56 (plan) | 32, 37 | 40, 45 | 34, 40 | 26, 30 | cal, same |
 | Calibration time from EN (cal_time) | 20 us max | 16.90 us | 16.90 us | 16.90 us | 16.90 us | cal, same |
+| ERR and Iq with VPA stepped by 0.1 mV from 1.7794 to 1.7798 V across an HP code boundary (cal_step_err, cal_step_iq_hp, cal_step_iq_lp, project rows) | ERR low, Iq as above | ERR low at every step, 15.72 to 16.34 mA (HP code 33, then 32), 3.98 mA | | | | cal, same |
 | Largest DAC settling residual at a strobe, HP and LP | quarter LSB (plan) | 0.009, 0.029 LSB | 0.017, 0.098 LSB | 0.080, 0.055 LSB | 0.004, 0.005 LSB | cal, same |
 | Current overshoot after switch-on, HP and LP | 25% (plan) | 0.0%, 0.0% | 0.0%, 0.0% | 0.0%, 0.2% | 0.0%, 0.0% | cal, same |
-| Settling within 2% after switch-on, HP and LP | 0.5 us (plan) | **0.99 us**, 0.50 us | **1.26 us**, 0.23 us | **1.37 us**, 0.50 us | **0.75 us**, **0.505 us** | cal, same |
+| Settling within 2% after switch-on, HP and LP | 0.5 us (plan) | **0.98 us**, 0.50 us | **1.26 us**, 0.22 us | **1.37 us**, 0.50 us | **0.75 us**, **0.506 us** | cal, same |
 | Off cell's current at the end of the other cell's search, HP and LP cell | (information) | 16.1, 15.5 uA | 13.6, 12.6 uA | 8.2, 8.1 uA | 22.3, 20.9 uA | cal, same; nearly all of it the inner-node bleeds |
-| Largest inner-node clamp current at the end of a search | (information) | 0.26 uA | 0.20 uA | 0.22 uA | 1.30 uA | cal, same |
+| Largest inner-node clamp current at the end of a search | (information) | 0.27 uA | 0.20 uA | 0.22 uA | 1.30 uA | cal, same |
 | LP mode, RF idle, every rail (lp_idle) | 22 mW max | 19.45 mW | | | | cal, same, logic power estimated at 0.1 mW |
 | EN low, clock running and IREF applied, every rail | (information) | 0.42 mW | 0.35 mW | 0.32 mW | 0.52 mW | cal, same, before EN rises; the logic's own power is not counted |
-| Least Rollett K, 0.1 to 6 GHz, HP and LP (hp_k, lp_k) | 1 min | 33.5, 127.3 | 68.4, 170.7 | 21.5, 82.5 | 16.9, 103.1 | stability, extracted core and clamp |
+| Least Rollett K, 0.1 to 6 GHz, HP and LP (hp_k, lp_k) | 1 min | 28.5, 114.4 | 59.8, 152.5 | 18.1, 74.2 | 13.5, 92.9 | stability, extracted core and clamp |
 | Largest abs Delta, HP and LP (hp_delta, lp_delta) | 1 max | 0.39, 0.39 | 0.40, 0.38 | 0.39, 0.40 | 0.39, 0.40 | stability, same |
-| Common-mode step at the output, swing at 25 to 35 ns over 3 to 13 ns, HP and LP | decays (plan) | 0.008, 0.010 | 0.003, 0.003 | 0.004, 0.006 | 0.023, 0.032 | stability, same |
-| Largest sg13_lv stress at +6 dBm (stress_lv) | 1.5 V max | 1.35 V | 1.34 V | 1.45 V | 1.44 V | stress, extracted core and clamp, 2.0 V and 1.32 V |
-| Largest inner-node voltage at +6 dBm | (information) | 1.35 V | 1.32 V | 1.45 V | 1.44 V | stress, same |
+| Common-mode step at the output, swing at 25 to 35 ns over 3 to 13 ns, HP and LP | decays (plan) | 0.009, 0.011 | 0.003, 0.004 | 0.004, 0.007 | 0.025, 0.035 | stability, same |
+| Largest sg13_lv stress at +6 dBm (stress_lv) | 1.5 V max | 1.35 V | 1.34 V | 1.45 V | 1.45 V | stress, extracted core and clamp, 2.0 V and 1.32 V |
+| Largest inner-node voltage at +6 dBm | (information) | 1.35 V | 1.32 V | 1.45 V | 1.45 V | stress, same |
 | Largest clamp current with RF idle, either mode | (information) | 0.80 uA | 1.72 uA | 0.00 uA | 0.70 uA | stress, same |
-| Largest sg13_hv stress at +6 dBm (stress_hv) | 3.0 V max | 2.17 V | 2.17 V | 2.18 V | 2.22 V | stress, same |
-| Largest stress into a 2:1 VSWR at +6 dBm, sg13_lv, off common-source device, sg13_hv | (information) | 1.41, 1.37, 2.46 V | | | | stress_vswr, `signoff sim` at tt on 583ce6d, extracted core and clamp, 2.0 V and 1.32 V, 100, 25, 40+j30 and 40-j30 ohm; worst lv: HP common-source device, HP mode into 40+j30 ohm |
-| Centre tap at 3.6 GHz, HP and LP mode | (information) | 5.6, 5.6 ohm | 5.1, 5.0 ohm | 5.0, 5.0 ohm | 6.0, 6.2 ohm | ctap, `signoff sim` at each corner on 583ce6d, extracted core and clamp |
-| Centre tap, largest value from 0.1 to 6 GHz | (information) | 37.0 ohm | 48.0 ohm | 33.8 ohm | 27.4 ohm | ctap, same |
-| HP and LP drains in common mode at 3.6 GHz | (information) | 6.9, 7.3 ohm | 7.0, 7.6 ohm | 8.0, 8.5 ohm | 8.2, 8.4 ohm | ctap, same |
-| HP drains, differential, at 1.8 GHz (resonance) | (information) | 43.5+j3.2 ohm (1.92 GHz) | 42.9+j3.7 ohm (1.95 GHz) | 43.7+j3.0 ohm (1.91 GHz) | 44.2+j2.6 ohm (1.89 GHz) | tap_z, same |
-| LP drains, differential, at 1.8 GHz (resonance) | (information) | 45.3+j8.0 ohm (2.14 GHz) | 45.2+j7.9 ohm (2.14 GHz) | 45.3+j7.9 ohm (2.14 GHz) | 45.4+j8.0 ohm (2.14 GHz) | tap_z, same |
-| HP saturated output up to +6 dBm available (hp_psat) | 20 dBm min (stretch) | **16.83 dBm** | | | | sweep, extracted core and clamp, 2 dB steps from 0 dBm read 120 ns after each step |
+| Largest sg13_hv stress at +6 dBm (stress_hv) | 3.0 V max | 2.18 V | 2.18 V | 2.20 V | 2.22 V | stress, same |
+| Largest stress into a 2:1 VSWR at +6 dBm, sg13_lv, off common-source device, sg13_hv | (information) | 1.42, 1.37, 2.53 V | | | | stress_vswr, `signoff sim` at tt on 5c70738, extracted core and clamp, 2.0 V and 1.32 V, 100, 25, 40+j30 and 40-j30 ohm; worst lv: HP common-source device, HP mode into 40+j30 ohm; worst hv: HP cascode, HP mode into 100 ohm |
+| Centre tap at 3.6 GHz, HP and LP mode | (information) | 5.7, 5.6 ohm | 5.1, 5.0 ohm | 5.1, 5.0 ohm | 6.1, 6.2 ohm | ctap, `signoff sim` at each corner on 5c70738, extracted core and clamp |
+| Centre tap, largest value from 0.1 to 6 GHz | (information) | 37.5 ohm | 48.9 ohm | 34.3 ohm | 27.9 ohm | ctap, same |
+| HP and LP drains in common mode at 3.6 GHz | (information) | 6.2, 6.7 ohm | 6.4, 7.2 ohm | 7.4, 8.0 ohm | 7.5, 7.7 ohm | ctap, same |
+| HP drains, differential, at 1.8 GHz (resonance) | (information) | 44.1+j3.4 ohm (1.93 GHz) | 43.5+j4.0 ohm (1.95 GHz) | 44.3+j3.2 ohm (1.92 GHz) | 44.8+j2.9 ohm (1.90 GHz) | tap_z, CI run at tt and `signoff sim` at the other corners on 5c70738, extracted core and clamp |
+| LP drains, differential, at 1.8 GHz (resonance) | (information) | 45.9+j8.2 ohm (2.14 GHz) | 45.8+j8.2 ohm (2.14 GHz) | 45.9+j8.1 ohm (2.14 GHz) | 46.1+j8.3 ohm (2.14 GHz) | tap_z, same |
+| Q of each winding section at 1.8 GHz (winding_q_low, winding_q_high, project rows) | 10 | 10.00 | 10.00 | 10.00 | 10.00 | tap_z, same |
+| HP saturated output up to +6 dBm available (hp_psat) | 20 dBm min (stretch) | **17.02 dBm** | | | | sweep, extracted core and clamp, 2 dB steps from 0 dBm read 120 ns after each step |
 
-The HP limiting nodes at 0 dBm available are printed by hp_pae (tt, ss_hot, ss_cold, ff_cold). At the drain trough: 0.71, 0.94, 0.62 and 0.59 V, with 0.58, 0.84, 0.55 and 0.42 V across the cascode there. At the cell's current peak, 90.3, 54.1, 81.3 and 128.5 mA a side: 0.55, 0.80, 0.57 and 0.37 V across the cascode and 0.27, 0.19, 0.13 and 0.29 V on the common-source device. The inner node's peak is 1.18, 0.85, 0.96 and 1.37 V, the drain's fundamental 0.89, 0.54, 0.82 and 1.19 V a side and its common-mode second harmonic 0.10, 0.06, 0.11 and 0.10 V. The HP slice's DC output is 0.38, 0.31, 0.33 and 0.46 V with its trough at 0.11, 0.10, 0.08 and 0.13 V, and the 1.2 V rail carries 49, 37, 37 and 64 mW. At ss_hot the cascode, with its gate at VPA (1.6 V), is saturated at the current peak while the common-source device is in triode, so the HP cell carries no more current there.
+The HP limiting nodes at 0 dBm available are printed by hp_pae (tt, ss_hot, ss_cold, ff_cold). At the drain trough: 0.72, 0.95, 0.62 and 0.60 V, with 0.59, 0.85, 0.56 and 0.43 V across the cascode there. At the cell's current peak, 91.0, 54.4, 81.8 and 129.7 mA a side: 0.56, 0.81, 0.58 and 0.38 V across the cascode and 0.27, 0.19, 0.18 and 0.28 V on the common-source device. The inner node's peak is 1.18, 0.85, 0.96 and 1.37 V, the drain's fundamental 0.90, 0.55, 0.83 and 1.22 V a side and its common-mode second harmonic 0.10, 0.06, 0.11 and 0.09 V. The HP slice's DC output is 0.38, 0.31, 0.33 and 0.46 V with its trough at 0.11, 0.10, 0.08 and 0.13 V, and the 1.2 V rail carries 49, 37, 37 and 64 mW. At ss_hot the cascode, with its gate at VPA (1.6 V), is saturated at the current peak while the common-source device is in triode, so the HP cell carries no more current there.
 
 ## Curves
 
@@ -132,11 +134,11 @@ The plots are drawn by `make datasheet-plots RUN=<folder of a whole sign-off run
 
 ![HP output and gain against available input power](hp_sweep.png)
 
-HP output and gain against available input power at tt: the model bench's transistor reference from -12 to +4 dBm available (each step held 100 ns and read as the final value of the bias's recovery), the envelope model fitted at the same corner, the sweep bench's four points from 0 to +6 dBm (each held 120 ns and read as it is), and hp_pae's settled PAE at 0 dBm available (CI run). The settled gain of the transistor reference rises from 14.99 dB at -12 dBm available to 15.18 dB at -3 dBm and then compresses, 1 dB at 15.20 dBm of output. The sweep's steps are read before the gate bias has recovered, so its points lie above the settled output, by 0.84 dB at 0 dBm available (15.43 against 14.59 dBm from hp_pae), where the sweep starts from the operating point.
+HP output and gain against available input power at tt: the model bench's transistor reference from -12 to +4 dBm available (each step held 100 ns and read as the final value of the bias's recovery), the envelope model fitted at the same corner, the sweep bench's four points from 0 to +6 dBm (each held 120 ns and read as it is), and hp_pae's settled PAE at 0 dBm available (CI run). The settled gain of the transistor reference rises from 15.11 dB at -12 dBm available to 15.31 dB at -3 dBm and then compresses, 1 dB at 15.41 dBm of output. The sweep's steps are read before the gate bias has recovered, so its points lie above the settled output, by 0.85 dB at 0 dBm available (15.60 against 14.75 dBm from hp_pae), where the sweep starts from the operating point.
 
 ![LP PAE against output power](lp_pae.png)
 
-LP PAE and gain against output power at tt (lp_sweep, `signoff sim` at tt on 583ce6d, extracted core and clamp, 100 ns steps), with lp_pae's point at 10 dBm (CI run).
+LP PAE and gain against output power at tt (lp_sweep, `signoff sim` at tt on 5c70738, extracted core and clamp, 100 ns steps), with lp_pae's point at 10 dBm (CI run).
 
 ![Quiescent current at every corner and over 20 mismatch samples](iq_corners.png)
 
@@ -154,7 +156,7 @@ The calibration runs once after EN. A macro calibrated at 27 C and then held at 
 
 ![Quiescent current held over temperature after one calibration at 27 C](iq_temp.png)
 
-iq_temp at tt (`signoff sim` on 583ce6d, extracted core and clamp): each code is found by a DC trim at 27 C (32 and 37, the codes of the cal bench at tt), then only the temperature moves. The codes are held after READY, so the current also moves when VPA or V12 moves after calibration. A system that heats by more than about 80 C after calibration, or whose VPA or V12 changes after calibration (a battery-fed VPA that sags, for example), should calibrate again.
+iq_temp at tt (`signoff sim` on 5c70738, extracted core and clamp): each code is found by a DC trim at 27 C (32 and 37, the codes of the cal bench at tt), then only the temperature moves. The codes are held after READY, so the current also moves when VPA or V12 moves after calibration. A system that heats by more than about 80 C after calibration, or whose VPA or V12 changes after calibration (a battery-fed VPA that sags, for example), should calibrate again.
 
 ![Calibration waveform](cal_wave.png)
 
@@ -185,11 +187,11 @@ The model bench (model/run.tcl) trims each mode at the corner, simulates the HP 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| HP P1dB | 15.13 dBm | 10.62 dBm | 12.74 dBm | 17.77 dBm |
-| HP output at 0 dBm available | 14.57 dBm | 10.18 dBm | 14.02 dBm | 17.51 dBm |
-| LP input for 10 dBm output | 3.67 dBm | LP stops at 6.36 dBm | LP stops at 9.98 dBm | 0.57 dBm |
-| HP and LP Iq from the model's trims | 15.93, 4.03 mA | 16.09, 3.94 mA | 15.88, 3.92 mA | 16.23, 3.95 mA |
-| Largest fit error of the blocks | 0.06 dB | 0.06 dB | 0.09 dB | 0.07 dB |
+| HP P1dB | 15.37 dBm | 10.76 dBm | 12.93 dBm | 18.02 dBm |
+| HP output at 0 dBm available | 14.73 dBm | 10.31 dBm | 14.18 dBm | 17.71 dBm |
+| LP input for 10 dBm output | 3.43 dBm | LP stops at 6.49 dBm | 7.92 dBm | 0.48 dBm |
+| HP and LP Iq from the model's trims | 15.93, 4.03 mA | 16.10, 3.94 mA | 15.88, 3.92 mA | 16.23, 3.95 mA |
+| Largest fit error of the blocks | 0.05 dB | 0.06 dB | 0.08 dB | 0.08 dB |
 
 The model's blocks are simulated with the inner-node clamp in place, as the macro has it. At ss_hot and ss_cold the HP chain is already 1 dB into compression below 0 dBm available, so its output there lies above its P1dB.
 
