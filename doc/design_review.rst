@@ -220,7 +220,7 @@ The first whole circuit at typical was read as netlists and waveforms, and the H
      - A PA supply rising after EN was calibrated silently wrong.
      - serious
      - Two check strobes end each search with the half-weight element on: the replica must read above IREF one code up and below it one code down, or ERR rises and both cells stay off. Neither reading falls on the code boundary that bit 0 decided.
-     - cal_vpa at tt prints err_flag and Iq
+     - cal_vpa at tt prints err_flag and Iq; the cal_step rows step VPA by 0.1 mV across an HP code boundary at tt
 
 Review of the corners and the drawn core
 ----------------------------------------

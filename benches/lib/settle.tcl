@@ -159,7 +159,7 @@ proc settle::residual_lsb {times node codes strobes dac} {
     foreach t $strobes {
         set level [settle::at $times $codes $t]
         set key [expr {round(2.0 * $level)}]
-        if {![dict exists $dac $key] || $key eq "lsb"} {
+        if {![dict exists $dac $key]} {
             error "settle: code $level at $t outside the DAC table"
         }
         set residual [expr {abs([settle::at $times $node $t] - [dict get $dac $key]) / [dict get $dac lsb]}]

@@ -76,7 +76,7 @@ The gate bias recovers from the rectification of a burst's first cycles in about
 | MODE changed during calibration | Ignored. The cell switched on at READY is the one MODE selects two clock edges before READY. |
 | MODE changed after READY | Break-before-make: both gates are held for exactly one cycle while the new slice wakes, then the new gate is released with its stored code and its feeds shorted for one cycle. |
 | Replica reads wrong one code above or below the final code, for example because VPA was still rising during the search | ERR rises and both cells stay off until EN falls. |
-| Threshold on a code boundary at a steady supply | The search ends on either code of the boundary and ERR stays low (cal_step rows at tt, VPA stepped by 0.1 mV across the HP boundary near 1.7796 V). |
+| Threshold on a code boundary at a steady supply | The search ends on either code of the boundary and ERR stays low (cal_step rows at tt, VPA stepped by 0.1 mV across the HP boundary near 1.7796 V, CI run of 5c70738, extracted core and clamp, logic co-simulated). |
 
 The logic testbench runs each of these conditions as its own case (39 cases, logic bench, Icarus).
 
